@@ -47,15 +47,21 @@ def sampled_ktc(capacitance, celsius):
 
 
 def device_totals(vectors):
-    """Names of the per-device output noise densities, without the separate sources inside each device."""
-    names = [name for name in vectors if name.startswith("onoise.")]
+    """Names of the per-device output noise densities, without the separate sources inside each device.
+
+    ngspice names a MOS total onoise.m.PATH and its sources PATH.id, PATH.1overf, and so on, while a resistor or a
+    diode is onoise_r.PATH or onoise_d.PATH with sources PATH_thermal, PATH_1overf, and so on.
+    """
+    names = [name for name in vectors if name.startswith(("onoise.", "onoise_r.", "onoise_d."))]
     present = set(names)
-    return [name for name in names if name.rpartition(".")[0] not in present]
+    return [name for name in names
+            if name.rpartition(".")[0] not in present
+            and (name.startswith("onoise.") or name.rpartition("_")[0] not in present)]
 
 
 def block_of(name, top):
     """The block that a device belongs to: the instance after top, or the one after the core."""
-    path = name.split(".")[2:]
+    path = name.split(".")
     if top not in path:
         return "other"
     below = path[path.index(top) + 1:-1]
@@ -64,21 +70,51 @@ def block_of(name, top):
     return below[0].removeprefix("x") if below else "other"
 
 
+def junction_terms(junctions, frequency, transfer_pd, period, celsius):
+    """Output powers from the shot noise of the zero-bias diffusions on pd and vp (V^2), which BSIM4 leaves out.
+
+    A junction at zero bias carries 2 q (Is + Is), that is 4 k T g. On pd it is integrated on Cf, with the
+    transfer from a current into pd to the output (V/A at each frequency). On vp it lets the held sample relax
+    towards tap, so the two samples of a frame differ by 2 (k T / C) (1 - exp(-g T / C)), which reaches the output
+    with the gain from vp.
+    """
+    for name in ("g_pd", "g_vp", "gain_vp", "c_vp"):
+        if name not in junctions or len(junctions[name]) != 1:
+            raise DataError(f"the junction file needs one value of {name}")
+    g_pd, g_vp = junctions["g_pd"][0], junctions["g_vp"][0]
+    gain_vp, c_vp = junctions["gain_vp"][0], junctions["c_vp"][0]
+    if min(g_pd, g_vp) < 0:
+        raise DataError("a junction conductance cannot be negative")
+    if gain_vp <= 0 or c_vp <= 0:
+        raise DataError("the gain from vp and the capacitance on vp must be positive")
+    kt = BOLTZMANN * (celsius + 273.15)
+    on_pd = cds_power(frequency, [4 * kt * g_pd * gain * gain for gain in transfer_pd], period)
+    on_vp = gain_vp * gain_vp * 2 * kt / c_vp * (1 - math.exp(-g_vp * period / c_vp))
+    return on_pd, on_vp
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="ngspice raw file of the noise1 plot, written with a summary at every point")
     parser.add_argument("--top", default="xdut", help="instance name of the circuit whose blocks are listed")
     parser.add_argument("--period", type=float, default=0.25, help="time between the two samples (s)")
     parser.add_argument("--sample-cap", type=float, default=2e-12, help="sampling capacitor of the next stage (F)")
-    parser.add_argument("--celsius", type=float, default=70.0, help="temperature for the kT/C term")
+    parser.add_argument("--celsius", type=float, default=70.0, help="temperature for the kT/C and junction terms")
+    parser.add_argument("--junctions", required=True,
+                        help="raw file of g_pd, g_vp (S), gain_vp and c_vp (F), one value each")
     args = parser.parse_args(argv)
 
     try:
         vectors = read_raw(args.raw)
-        if "frequency" not in vectors or "onoise_spectrum" not in vectors:
-            raise DataError(f"{args.raw} holds no frequency and onoise_spectrum")
+        for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+            if name not in vectors:
+                raise DataError(f"{args.raw} holds no {name}")
         frequency = vectors["frequency"]
         amplifier = cds_power(frequency, [value * value for value in vectors["onoise_spectrum"]], args.period)
+        if min(vectors["inoise_spectrum"]) <= 0:
+            raise DataError(f"{args.raw} has an input noise density that is not positive")
+        transfer_pd = [output / current for output, current in zip(vectors["onoise_spectrum"], vectors["inoise_spectrum"])]
+        on_pd, on_vp = junction_terms(read_raw(args.junctions), frequency, transfer_pd, args.period, args.celsius)
         blocks = {}
         for name in device_totals(vectors):
             density = [value * value for value in vectors[name]]
@@ -93,7 +129,9 @@ def main(argv=None):
     sampling = sampled_ktc(args.sample_cap, args.celsius)
     print(f"noise_amplifier_uv = {1e6 * math.sqrt(amplifier):.4g}")
     print(f"noise_ktc_uv = {1e6 * math.sqrt(sampling):.4g}")
-    print(f"noise_uv = {1e6 * math.sqrt(amplifier + sampling):.4g}")
+    print(f"noise_junction_pd_uv = {1e6 * math.sqrt(on_pd):.4g}")
+    print(f"noise_junction_vp_uv = {1e6 * math.sqrt(on_vp):.4g}")
+    print(f"noise_uv = {1e6 * math.sqrt(amplifier + sampling + on_pd + on_vp):.4g}")
     return 0
 
 

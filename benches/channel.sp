@@ -16,7 +16,7 @@ cpd pd 0 2p
 idark pd 0 1f
 iphoto pd 0 pwl(0 0 515u 0 516u 50p 10.515m 50p 10.516m 2p)
 
-xdut vdd 0 pd out az hold rst cmp_clk d0 d1 d2 d3 d4 q channel
+xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
 cload out 0 10p
 
 * copy of the feedback capacitor, for 1/C at this corner

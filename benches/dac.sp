@@ -23,11 +23,11 @@ rd4 d4_drive d4 1k
 vaz az_drive 0 0
 raz az_drive az 1k
 
-* ota gate, and a test current for the tree resistance in ac only
-cload vp 0 0.5p
-itest 0 vp dc 0 ac 1
+* sp and its wiring, and a test current for the tree resistance in ac only
+cload tap 0 0.5p
+itest 0 tap dc 0 ac 1
 
-xdut vdd 0 vref ib d0 d1 d2 d3 d4 az vp trim_dac
+xdut vdd 0 vref ib d0 d1 d2 d3 d4 az tap trim_dac
 
 .control
 * every op opens a new plot, so results are carried in variables rather than vectors
@@ -51,7 +51,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alter vd$bit dc = $&level
   end
   op
-  let pedestal = 1000*(v(vp) - v(vref))
+  let pedestal = 1000*(v(tap) - v(vref))
   set pedestal = "$&pedestal"
   if $code = 0
     set code0 = $pedestal
@@ -68,7 +68,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let tap = 2*$code + 1
   set tap = "$&tap"
   ac lin 1 1 1
-  let resistance = mag(v(vp) - v(xdut.t$tap))/1000
+  let resistance = mag(v(tap) - v(xdut.t$tap))/1000
   if resistance > $series
     set series = "$&resistance"
   end
@@ -79,10 +79,10 @@ set code31 = $previous
 * centre tap
 alter vaz dc = $high
 op
-let pedestal = 1000*(v(vp) - v(vref))
+let pedestal = 1000*(v(tap) - v(vref))
 set centre = "$&pedestal"
 ac lin 1 1 1
-let resistance = mag(v(vp) - v(vref))/1000
+let resistance = mag(v(tap) - v(vref))/1000
 set centre_series = "$&resistance"
 
 let span = $code31 - $code0

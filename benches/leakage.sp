@@ -5,10 +5,14 @@ vvref vref 0 0.7
 vout out 0 1.2
 vpd pd 0 0.7005
 vh h 0 0.7
+vvr vr 0 0.7
+vtap tap 0 0.7
+vvp vp 0 0.7
 vaz az 0 0
 vhold hold 0 0
 vrst rst 0 0
-xdut vdd 0 out pd h vref az hold rst switches
+vtrack track 0 0
+xdut vdd 0 out pd h vr vref tap vp az hold rst track switches
 
 * pd sits within the trimmed offset of vref, so both signs of 0.5 mV are taken, and then both again with gmin a decade lower
 * abstol and vntol are tightened because the default 1 pA tolerance is a thousand times the currents measured here

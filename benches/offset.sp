@@ -2,10 +2,10 @@ input offset after one auto-zero and reset, trim code at mid-scale, phases from 
 
 .include frame_phases.spice
 
-.save v(pd) v(xdut.vref) v(xdut.h) v(rst)
+.save v(pd) v(xdut.vref) v(xdut.h) v(rst) v(track)
 
 .control
-tran 20n 1.25m 0 5u
+tran 20n 1.6m 0 5u
 
 meas tran reset_end when v(rst)=0.9 fall=last
 let early = reset_end + 0.1m
@@ -15,10 +15,17 @@ meas tran offset_mean avg offset from=$&early to=$&late
 let offset_az_mv = 1000 * offset_mean
 
 * what the aux pair holds on h at the end of the last auto-zero
-meas tran h_held find v(xdut.h) at=223.9u
-meas tran vref_held find v(xdut.vref) at=223.9u
+meas tran h_held find v(xdut.h) at=523.9u
+meas tran vref_held find v(xdut.vref) at=523.9u
 let h_minus_vref_mv = 1000 * (h_held - vref_held)
 
-print offset_az_mv h_minus_vref_mv
+* vref when sp opens against its value 1 ms later; a held vp keeps the difference for the whole frame
+meas tran track_fall when v(track)=0.9 fall=1
+let track_late = track_fall + 1m
+meas tran vref_at_fall find v(xdut.vref) at=track_fall
+meas tran vref_after find v(xdut.vref) at=$&track_late
+let vref_track_mv = 1000 * abs(vref_at_fall - vref_after)
+
+print offset_az_mv h_minus_vref_mv vref_track_mv
 .endc
 .end

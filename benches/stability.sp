@@ -7,35 +7,45 @@ von on 0 {vdd}
 voff off 0 0
 
 * auto-zero, voltage and current injection
-xazv vdd 0 pdazv folazv yazv xazv hazv on on off off off off off off on qazv probed_channel
+xazv vdd 0 pdazv folazv yazv xazv hazv on on off on off off off off off on qazv probed_channel
 vazv yazv xazv dc 0 ac 1
-xazi vdd 0 pdazi folazi yazi xazi hazi on on off off off off off off on qazi probed_channel
+xazi vdd 0 pdazi folazi yazi xazi hazi on on off on off off off off off on qazi probed_channel
 vazi yazi xazi dc 0 ac 0
 iazi 0 xazi dc 0 ac 1
 
 * reset
-xrsv vdd 0 pdrsv folrsv yrsv xrsv hrsv off off on off off off off off on qrsv probed_channel
+xrsv vdd 0 pdrsv folrsv yrsv xrsv hrsv off off on off off off off off off on qrsv probed_channel
 vrsv yrsv xrsv dc 0 ac 1
-xrsi vdd 0 pdrsi folrsi yrsi xrsi hrsi off off on off off off off off on qrsi probed_channel
+xrsi vdd 0 pdrsi folrsi yrsi xrsi hrsi off off on off off off off off off on qrsi probed_channel
 vrsi yrsi xrsi dc 0 ac 0
 irsi 0 xrsi dc 0 ac 1
 
 * integrate; the integrator gets a dc path through a noiseless 1e13 ohm element
-xinv vdd 0 pdinv folinv yinv xinv hinv off off off off off off off off on qinv probed_channel
+xinv vdd 0 pdinv folinv yinv xinv hinv off off off off off off off off off on qinv probed_channel
 vinv yinv xinv dc 0 ac 1
-xini vdd 0 pdini folini yini xini hini off off off off off off off off on qini probed_channel
+xini vdd 0 pdini folini yini xini hini off off off off off off off off off on qini probed_channel
 vini yini xini dc 0 ac 0
 iini 0 xini dc 0 ac 1
 rfinv yinv pdinv 1e13 noisy=0
 rfini yini pdini 1e13 noisy=0
 
-* h of the reset and integrate copies is held at the auto-zero copy's level by a noiseless source; 1e9 ohm keeps
-* the femtoampere leakage of the auto-zero switch from moving it
+* h, vr and vp of the reset and integrate copies are held by noiseless sources at the levels that the auto-zero
+* copy and the tap give them; 1e9 ohm keeps the femtoampere leakage of their switches from moving them
 vhold held_level 0 0.7
+vhold_r held_r 0 0.7
+vhold_p held_p 0 0.7
 rhrsv hrsv held_level 1e9 noisy=0
 rhrsi hrsi held_level 1e9 noisy=0
 rhinv hinv held_level 1e9 noisy=0
 rhini hini held_level 1e9 noisy=0
+rrrsv xrsv.xcore.vr held_r 1e9 noisy=0
+rrrsi xrsi.xcore.vr held_r 1e9 noisy=0
+rrinv xinv.xcore.vr held_r 1e9 noisy=0
+rrini xini.xcore.vr held_r 1e9 noisy=0
+rprsv xrsv.xcore.vp held_p 1e9 noisy=0
+rprsi xrsi.xcore.vp held_p 1e9 noisy=0
+rpinv xinv.xcore.vp held_p 1e9 noisy=0
+rpini xini.xcore.vp held_p 1e9 noisy=0
 
 * photodiode and output load of each copy
 cpdazv pdazv 0 2p
@@ -62,6 +72,12 @@ op
 let held = v(hazv)
 set held = "$&held"
 alter vhold dc=$held
+let held = v(xazv.xcore.vr)
+set held = "$&held"
+alter vhold_r dc=$held
+let held = v(xinv.tap)
+set held = "$&held"
+alter vhold_p dc=$held
 op
 let int_op_mv = 1000 * (v(yinv) - v(yrsv))
 print int_op_mv

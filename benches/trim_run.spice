@@ -11,7 +11,7 @@ vframe frame_src 0 pwl(0 0 500u 0 500.005u {vdd} 503u {vdd} 503.005u 0)
 cpd pd 0 2p
 idark pd 0 1f
 
-xdut vdd 0 pd out az hold rst cmp_clk d0 d1 d2 d3 d4 q channel
+xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
 cload out 0 10p
 
 .save v(out) v(pd) v(xdut.vref) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4)

@@ -45,6 +45,18 @@ Xcascode_n_push cascode_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74
 * a long diode in strong inversion tracks the sinks' saturation voltage, so the folding nodes sit near 0.32 V at every corner
 Xcascode_n_diode cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/id 3.9, 1.3 uA/um
 
+* output capacitor
+XCc1 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 10 pF holds the integrate bandwidth near 0.5 MHz
+XCc2 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc3 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc4 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc5 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc6 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc7 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc8 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc9 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCc10 out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * wire load
 Cwire_tail tail vss 5f
 Cwire_aux_p aux_p vss 3f

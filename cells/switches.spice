@@ -1,4 +1,4 @@
-.subckt switches vdd vss out pd h vref az hold rst
+.subckt switches vdd vss out pd h vr vref tap vp az hold rst track
 
 * t-switch in one isolated p-well tied to m
 XS1 out g1 m m sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vsb = 0, about 1.5 kohm at ss_cold keeps the reset doublet above 10 MHz
@@ -11,6 +11,16 @@ Xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40 $ de
 * auto-zero switch
 XSan out ga h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, charge on h is input-referred through gm2/gm1
 XSap out gab h vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts when h sits above vdd - vth(n); its junction leakage into h cancels the nfet's
+
+* aux reference switch, a copy of saux on the same gates
+* vr then takes the same charge and droops with the same junctions as h, so the aux pair sees both alike
+XSrn vref ga vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSan
+XSrp vref gab vr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSap
+
+* pedestal switch in its own isolated p-well tied to tap
+XSp tap gp vp tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its vp junction sets how fast cp relaxes towards tap
+Xwell_p tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=20 $ p-well 3 um x 3 um, 12 um of edge plus 0.92 um for each um^2
+Xdeep_p vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20 $ deep n-well 5 um x 5 um
 
 * s2 drive, hold or rst
 XN2a n2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, gates only
@@ -50,11 +60,40 @@ XPa1 gab az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XNa2 ga gab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XPa2 ga gab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 
+* sp gate
+XNt1 trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XPt1 trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
+XNt2 gp trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XPt2 gp trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
+
+* feedback capacitor
+XCf out pd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.00 pF at 2 fF/um2, bottom plate on out
+
+* held nodes
+XCh1 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 6 pF keeps the droop of h under 0.5 % of slope
+XCh2 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCh3 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCh4 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCh5 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCh6 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCr1 vr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ equal to ch, so both take the same charge
+XCr2 vr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCr3 vr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCr4 vr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCr5 vr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCr6 vr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCp1 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 4 pF, so its junction relaxes the held sample slowly
+XCp2 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCp3 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCp4 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * wire estimates
 Cwire_m m vss 4f
 Cwire_g1 g1 vss 2f
 Cwire_g2 g2 vss 2f
 Cwire_g3 g3 vss 2f
-Cwire_ga ga vss 1f
-Cwire_gab gab vss 1f
+Cwire_ga ga vss 2f
+Cwire_gab gab vss 2f
+Cwire_gp gp vss 1f
+Cwire_trackb trackb vss 1f
 .ends switches

@@ -1,4 +1,4 @@
-.subckt trim_dac vdd vss vref ib d0 d1 d2 d3 d4 az vp
+.subckt trim_dac vdd vss vref ib d0 d1 d2 d3 d4 az tap
 
 * ladder current
 XMREF ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 14 at 1 ua, 0.5 ua/um
@@ -321,8 +321,8 @@ XMP5_0H tree d4b s4_1 vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.
 Cwire_tree tree vss 2f
 
 * centre tap during auto-zero
-XMNAZ vp azt vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPAZ vp azb vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNCODE vp azb tree vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPCODE vp azt tree vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNAZ tap azt vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPAZ tap azb vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNCODE tap azb tree vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPCODE tap azt tree vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

@@ -10,6 +10,7 @@ module channel_control
     output logic       az,
     output logic       hold,
     output logic       rst,
+    output logic       track,
     output logic       cmp_clk,
     output logic [4:0] code,
     output logic       trim_done
@@ -62,6 +63,7 @@ module channel_control
       .az,
       .hold,
       .rst,
+      .track,
       .cmp_clk,
       .busy,
       .deciding

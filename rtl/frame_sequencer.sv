@@ -16,6 +16,7 @@ module frame_sequencer
     output logic       az,
     output logic       hold,
     output logic       rst,
+    output logic       track,
     output logic       cmp_clk,
     output logic       busy,
     output logic       deciding
@@ -64,11 +65,13 @@ module frame_sequencer
       case (phase)
         EMPTY:    phase_next = AUTOZERO;
         AUTOZERO: begin
-          if (kind == FRAME) phase_next = GAP;
-          else if (kind == TRIAL) phase_next = EVALUATE;
-          else phase_next = PARK;
+          if (kind == PRIME) phase_next = PARK;
+          else phase_next = GAP;
         end
-        GAP:      phase_next = RESET;
+        GAP: begin
+          if (kind == TRIAL) phase_next = EVALUATE;
+          else phase_next = RESET;
+        end
         RESET:    phase_next = INTEGRATE;
         EVALUATE: phase_next = STROBE;
         default:  phase_next = PARK;
@@ -94,11 +97,14 @@ module frame_sequencer
       az <= 1'b0;
       hold <= 1'b0;
       rst <= 1'b1;
+      track <= 1'b1;
       cmp_clk <= 1'b0;
     end else begin
       az <= phase_next == AUTOZERO;
-      hold <= phase_next == AUTOZERO || phase_next == EVALUATE || phase_next == STROBE;
+      hold <= phase_next == AUTOZERO || phase_next == EVALUATE || phase_next == STROBE ||
+              (phase_next == GAP && kind_next == TRIAL);
       rst <= phase_next == PARK || phase_next == EMPTY || phase_next == RESET;
+      track <= phase_next == PARK || phase_next == EMPTY || phase_next == AUTOZERO || phase_next == GAP;
       cmp_clk <= phase_next == STROBE;
     end
   end

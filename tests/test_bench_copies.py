@@ -22,13 +22,29 @@ def test_probed_core_is_the_core_with_its_ota_output_apart():
 def test_probed_channel_is_the_channel_with_the_probed_core():
     channel = elements(ROOT / "cells" / "channel.spice", "channel")
     probed = elements(ROOT / "benches" / "probed_channel.spice", "probed_channel")
-    expected = sorted(line.replace(" integ vp vref h az hold rst ib_ota core", " integ ota_out vp vref h az hold rst ib_ota probed_core")
+    expected = sorted(line.replace(" integ tap vref h az hold rst track ib_ota core",
+                                   " integ ota_out tap vref h az hold rst track ib_ota probed_core")
                       for line in channel)
     assert probed == expected
 
 
 def test_feedback_capacitor_copy_in_the_channel_bench_matches_cf():
-    cf = next(line for line in elements(ROOT / "cells" / "core.spice", "core") if line.startswith("xcf "))
+    cf = next(line for line in elements(ROOT / "cells" / "switches.spice", "switches") if line.startswith("xcf "))
     bench = (ROOT / "benches" / "channel.sp").read_text().lower()
     copy = re.search(r"(?m)^xcopy copy 0 (\S+ w=\S+ l=\S+)", bench)[1]
     assert cf.endswith(copy)
+
+
+def test_junction_probes_in_the_noise_bench_match_the_diffusions_on_pd_and_vp():
+    switches = {line.split()[0]: line for line in elements(ROOT / "cells" / "switches.spice", "switches")}
+    bench = (ROOT / "benches" / "noise.sp").read_text().lower()
+    for device, node, probe in (("xs2", "pd", "xjpd"), ("xsp", "vp", "xjvp")):
+        words = switches[device].split()
+        side = {words[1]: "d", words[3]: "s"}[node]
+        size = dict(word.split("=") for word in words[6:])
+        line = re.search(rf"(?m)^{probe} (.*)$", bench)[1].split()
+        assert line[4] == words[5]
+        probed = dict(word.split("=") for word in line[5:])
+        assert probed["w"] == size["w"] and probed["l"] == size["l"]
+        for key in ("a", "p"):
+            assert probed[key + "d"] == probed[key + "s"] == size[key + side]

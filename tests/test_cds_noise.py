@@ -13,8 +13,9 @@ import cds_noise  # noqa: E402
 from wrdata import DataError, read_raw  # noqa: E402
 
 
-def figures(*args):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cds_noise.py"), *map(str, args)], capture_output=True, text=True)
+def figures(*args, junctions=CASES / "junctions.raw"):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cds_noise.py"), *map(str, args), "--junctions", str(junctions)],
+                          capture_output=True, text=True)
     values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     return done.returncode, {name: float(value) for name, value in values.items()}
 
@@ -48,24 +49,49 @@ def test_blocks_are_listed_from_device_totals_only():
     assert code == 0
     assert values["term_ota_uv"] == pytest.approx(0.6 * values["noise_amplifier_uv"], rel=1e-3)
     assert values["term_follower_uv"] == pytest.approx(0.8 * values["noise_amplifier_uv"], rel=1e-3)
+    assert values["term_bias_uv"] == pytest.approx(0.4 * values["noise_amplifier_uv"], rel=1e-3)
+    assert values["term_switches_uv"] == pytest.approx(0.2 * values["noise_amplifier_uv"], rel=1e-3)
 
 
 def test_block_names():
     assert cds_noise.block_of("onoise.m.xdut.xcore.xswitches.xs2.msky130_fd_pr__nfet_01v8", "xdut") == "switches"
-    assert cds_noise.block_of("onoise.r.xdut.xdac.xr3.rsky130_fd_pr__res_generic_po", "xdut") == "dac"
+    assert cds_noise.block_of("onoise_r.xdut.xdac.xr3.rsky130_fd_pr__res_generic_po", "xdut") == "dac"
+    assert cds_noise.block_of("onoise_d.xdut.xfollower.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn", "xdut") == "follower"
     assert cds_noise.block_of("onoise.m.xother.xbias.xp1.msky130_fd_pr__pfet_01v8", "xdut") == "other"
+
+
+def test_junction_terms_have_their_known_values():
+    code, values = figures(CASES / "white_noise.raw", "--sample-cap", "1")
+    assert code == 0
+    # 1 pS on pd integrated on 1 pF for 250 ms at 70 C: 2 k T g T / C^2
+    assert values["noise_junction_pd_uv"] == pytest.approx(48.67, rel=0.01)
+    # 2 pS on 4 pF with a gain of 3: 9 x 2 (k T / C) (1 - exp(-0.125))
+    assert values["noise_junction_vp_uv"] == pytest.approx(50.05, rel=1e-3)
+    total = math.sqrt(values["noise_amplifier_uv"] ** 2 + values["noise_ktc_uv"] ** 2
+                      + values["noise_junction_pd_uv"] ** 2 + values["noise_junction_vp_uv"] ** 2)
+    assert values["noise_uv"] == pytest.approx(total, rel=1e-3)
 
 
 def test_sampling_term_adds_in_quadrature():
     assert 1e6 * math.sqrt(cds_noise.sampled_ktc(2e-12, 70.0)) == pytest.approx(68.82, rel=1e-3)
-    code, values = figures(CASES / "white_noise.raw")
-    assert code == 0
-    assert values["noise_uv"] == pytest.approx(math.hypot(values["noise_amplifier_uv"], values["noise_ktc_uv"]), rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["cut_noise.raw", "garbled.txt", "absent.raw", "ramp_slows.txt"])
 def test_bad_input_fails(name):
     code, values = figures(CASES / name)
+    assert code != 0
+    assert "noise_uv" not in values
+
+
+@pytest.mark.parametrize("name", ["junctions_negative.raw", "junctions_short.raw", "absent.raw", "garbled.txt"])
+def test_bad_junction_file_fails(name):
+    code, values = figures(CASES / "white_noise.raw", junctions=CASES / name)
+    assert code != 0
+    assert "noise_uv" not in values
+
+
+def test_spectrum_without_input_density_fails():
+    code, values = figures(CASES / "lowpass_noise.raw")
     assert code != 0
     assert "noise_uv" not in values
 

@@ -50,16 +50,32 @@ def write_binary_raw(name, vectors, note):
 
 
 def main():
-    # noise spectra in V/sqrt(Hz), with per-device terms named as ngspice names them
+    # noise spectra in V/sqrt(Hz), with per-device terms named as ngspice names them, and an input density in
+    # A/sqrt(Hz) that makes the transfer from pd that of an ideal integrator on 1 pF
     grid = log_grid(1e-3, 1e6, 20)
+    current = [100e-9 * 2 * math.pi * f * 1e-12 for f in grid]
     ota = "onoise.m.xdut.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt"
     follower = "onoise.m.xdut.xfollower.xm1.msky130_fd_pr__nfet_01v8_lvt"
-    write_raw("white_noise.raw", {"frequency": grid, "onoise_spectrum": [100e-9] * len(grid), ota: [60e-9] * len(grid),
-                                  ota + ".1overf": [50e-9] * len(grid), follower: [80e-9] * len(grid)},
-              "100 nV/sqrt(Hz) from 1 mHz to 1 MHz, of which 60 from the ota and 80 from the follower")
+    resistor = "onoise_r.xdut.xbias.xrb1.rbody"
+    diode = "onoise_d.xdut.xcore.xswitches.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn"
+    write_raw("white_noise.raw", {"frequency": grid, "inoise_spectrum": current, "onoise_spectrum": [100e-9] * len(grid),
+                                  ota: [60e-9] * len(grid), ota + ".1overf": [50e-9] * len(grid),
+                                  follower: [80e-9] * len(grid), resistor: [40e-9] * len(grid),
+                                  resistor + "_thermal": [30e-9] * len(grid), resistor + "_1overf": [26e-9] * len(grid),
+                                  diode: [20e-9] * len(grid), diode + "_id": [20e-9] * len(grid)},
+              "100 nV/sqrt(Hz) from 1 mHz to 1 MHz, of which 60 from the ota, 80 from the follower, 40 from a bias "
+              "resistor and 20 from a switch well diode")
 
-    write_binary_raw("white_noise_binary.raw", {"frequency": grid, "onoise_spectrum": [100e-9] * len(grid)},
+    write_binary_raw("white_noise_binary.raw", {"frequency": grid, "inoise_spectrum": current,
+                                                "onoise_spectrum": [100e-9] * len(grid)},
                      "100 nV/sqrt(Hz) from 1 mHz to 1 MHz, binary")
+
+    write_raw("junctions.raw", {"g_pd": [1e-12], "g_vp": [2e-12], "gain_vp": [3.0], "c_vp": [4e-12]},
+              "1 pS on pd, 2 pS on vp, a gain of 3 from vp and 4 pF on vp")
+    write_raw("junctions_negative.raw", {"g_pd": [-1e-12], "g_vp": [2e-12], "gain_vp": [3.0], "c_vp": [4e-12]},
+              "a negative conductance on pd")
+    write_raw("junctions_short.raw", {"g_pd": [1e-12], "g_vp": [2e-12], "gain_vp": [3.0]},
+              "no capacitance on vp")
 
     grid = log_grid(1e-3, 1e8, 100)
     write_raw("lowpass_noise.raw", {"frequency": grid, "onoise_spectrum": [100e-9 / math.sqrt(1 + (f / 1e4) ** 2) for f in grid]},
