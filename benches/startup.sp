@@ -11,12 +11,13 @@ Vdac_fast ib_dac_fast dac_fast 0
 XOTA_FAST ota_fast ota_fast 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFOL_FAST fol_fast fol_fast 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDAC_FAST dac_fast dac_fast 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* vref loads: the ladder centre's worst mismatch (a fifth of the dac diode, 0.2 uA), the aux input gate
-* and the hold switch with its 1 pF node
-XLADDER_FAST vref_fast dac_fast 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XAUX_FAST vdd_fast vref_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHOLD_FAST vref_fast vdd_fast hold_fast 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Chold_fast hold_fast 0 1p
+* vref loads: the ladder centre's worst mismatch sunk from vref (0.3 of the dac diode, 0.3 uA), Sr with Cr
+* (6 pF) and Sp with Cp (4 pF), both minimum nfets held on as in auto-zero
+XLADDER_FAST vref_fast dac_fast 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XSR_FAST vref_fast vdd_fast cr_fast 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ccr_fast cr_fast 0 6p
+XSP_FAST vref_fast vdd_fast cp_fast 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ccp_fast cp_fast 0 4p
 
 * slow ramp
 Vslow vdd_slow 0 pwl(0 0 {tslow} {vdd})
@@ -27,10 +28,11 @@ Vdac_slow ib_dac_slow dac_slow 0
 XOTA_SLOW ota_slow ota_slow 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFOL_SLOW fol_slow fol_slow 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDAC_SLOW dac_slow dac_slow 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLADDER_SLOW vref_slow dac_slow 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XAUX_SLOW vdd_slow vref_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHOLD_SLOW vref_slow vdd_slow hold_slow 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Chold_slow hold_slow 0 1p
+XLADDER_SLOW vref_slow dac_slow 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XSR_SLOW vref_slow vdd_slow cr_slow 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ccr_slow cr_slow 0 6p
+XSP_SLOW vref_slow vdd_slow cp_slow 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ccp_slow cp_slow 0 4p
 
 .save i(Vota_fast) i(Vfol_fast) i(Vdac_fast) v(vref_fast) i(Vota_slow) i(Vfol_slow) i(Vdac_slow) v(vref_slow)
 
