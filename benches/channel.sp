@@ -7,14 +7,14 @@ whole channel with the trim logic in the loop: start-up, trim search, a full-sca
 * supply and logic inputs, with real edges and a source resistance in trim_logic.spice
 vsup vdd 0 pwl(0 0 10u {vdd})
 vrstn rst_n_src 0 pwl(0 0 12u 0 12.005u {vdd})
-vclk1 clk1 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 520)
+vclk1 clk1 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
 vclk2 clk_src clk1 pulse(0 {vdd} 10.690m 5n 5n 495n 1u 40)
-vframe frame_src 0 pwl(0 0 500u 0 500.005u {vdd} 503u {vdd} 503.005u 0 10.7m 0 10.700005m {vdd} 10.703m {vdd} 10.703005m 0)
+vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0 10.7m 0 10.700005m {vdd} 10.703m {vdd} 10.703005m 0)
 
 * photodiode: 2 pF, 1 fA dark, 50 pA for the first frame and 2 pA for the second
 cpd pd 0 2p
 idark pd 0 1f
-iphoto pd 0 pwl(0 0 515u 0 516u 50p 10.515m 50p 10.516m 2p)
+iphoto pd 0 pwl(0 0 615u 0 616u 50p 10.515m 50p 10.516m 2p)
 
 xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
 cload out 0 10p
@@ -23,7 +23,7 @@ cload out 0 10p
 xcopy copy 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vcopy copy 0 pwl(0 0 40m 4)
 
-.save v(out) v(pd) v(xdut.vref) v(rst) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy)
+.save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy)
 .save v(xdut.xcore.xswitches.g1) v(xdut.xcore.xswitches.g3)
 
 .control
@@ -66,6 +66,19 @@ meas tran vref_first find v(xdut.vref) at=$&first_decision
 meas tran vref_late find v(xdut.vref) at=10.6m
 let vref_settle_mv = 1000 * abs(vref_first - vref_late)
 
-print gain_vps slope_error_pct offset_trim_mv idd_ua trim_code overlap_ns vref_settle_mv feedback_farad
+* vref against the held vp while each trial evaluates, from the fall of track to the strobe
+let trial_vref_mv = 0
+foreach trial 1 2 3 4 5
+  meas tran trial_start$trial when v(track)=0.9 fall=$trial
+  meas tran trial_strobe$trial when v(cmp_clk)=0.9 rise=$trial
+  meas tran vref_start$trial find v(xdut.vref) at=trial_start$trial
+  meas tran vref_strobe$trial find v(xdut.vref) at=trial_strobe$trial
+  let change = 1000 * abs(vref_strobe$trial - vref_start$trial)
+  if change > trial_vref_mv
+    let trial_vref_mv = change
+  end
+end
+
+print gain_vps slope_error_pct offset_trim_mv idd_ua trim_code overlap_ns vref_settle_mv trial_vref_mv feedback_farad
 .endc
 .end

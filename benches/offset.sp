@@ -5,7 +5,7 @@ input offset after one auto-zero and reset, trim code at mid-scale, phases from 
 .save v(pd) v(xdut.vref) v(xdut.h) v(rst) v(track)
 
 .control
-tran 20n 1.6m 0 5u
+tran 20n 1.85m 0 5u
 
 meas tran reset_end when v(rst)=0.9 fall=last
 let early = reset_end + 0.1m
@@ -15,8 +15,8 @@ meas tran offset_mean avg offset from=$&early to=$&late
 let offset_az_mv = 1000 * offset_mean
 
 * what the aux pair holds on h at the end of the last auto-zero
-meas tran h_held find v(xdut.h) at=523.9u
-meas tran vref_held find v(xdut.vref) at=523.9u
+meas tran h_held find v(xdut.h) at=773.9u
+meas tran vref_held find v(xdut.vref) at=773.9u
 let h_minus_vref_mv = 1000 * (h_held - vref_held)
 
 * vref when sp opens against its value 1 ms later; a held vp keeps the difference for the whole frame

@@ -2,12 +2,12 @@ output span at 100 pA, after three auto-zero passes and one frame window from be
 
 .include frame_phases.spice
 
-iphoto pd 0 pwl(0 0 526u 0 527u 100p)
+iphoto pd 0 pwl(0 0 776u 0 777u 100p)
 
 .save v(out)
 
 .control
-tran 20n 12.3m 0 2u
+tran 20n 12.55m 0 2u
 wrdata swing.txt v(out)
 .endc
 .end

@@ -5,8 +5,8 @@
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vrstn rst_n_src 0 pwl(0 0 12u 0 12.005u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 520)
-vframe frame_src 0 pwl(0 0 500u 0 500.005u {vdd} 503u {vdd} 503.005u 0)
+vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
+vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0)
 
 cpd pd 0 2p
 idark pd 0 1f
@@ -17,7 +17,7 @@ cload out 0 10p
 .save v(out) v(pd) v(xdut.vref) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
-tran 20n 1.6m 0 5u
+tran 20n 1.7m 0 5u
 
 meas tran reset_end when v(rst)=0.9 fall=last
 let early = reset_end + 0.1m

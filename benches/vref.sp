@@ -7,9 +7,9 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vref ib_ota ib_fol ib_dac bias
 xota_load ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfol_load ib_fol ib_fol 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdac vdd 0 vref ib_dac d0 d1 d2 d3 d4 az vp trim_dac
+xdac vdd 0 vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
 
-* code 0 and auto-zero from the logic; az high puts the ladder centre on vp
+* code 0 and auto-zero from the logic; az high puts the ladder centre on tap
 vd0 d0_drive 0 0
 rd0 d0_drive d0 1k
 vd1 d1_drive 0 0
@@ -30,7 +30,7 @@ vsr sr_gate 0 0
 xsr vref sr_gate cr_top 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 ccr cr_top 0 6p
 vsp sp_gate 0 0
-xsp vp sp_gate cp_top 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp tap sp_gate cp_top 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 ccp cp_top 0 4p
 cdirect vref 0 1p
 

@@ -75,15 +75,8 @@ XCREF10 vss vref_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8
 XCREF11 vss vref_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vref buffer
-* A two-stage amplifier in unity gain drives vref, which carries the output capacitor XBCO. The first stage is a
-* pfet_01v8_lvt pair with pfet cascodes and a cascoded nfet mirror; the loop gain is 98 dB at 1 Hz, so the
-* ladder's 0.6 uA range moves vref by about 0.02 mV. The first stage's output bx drives the nfet XBO against a
-* fixed 1.5 uA source. Rz in series with Cc from bx to vss holds the gain from vref to bx at gm1 Rz, about 19,
-* above the zero at 1/(Rz Cc), so the loop's output conductance there is G = gm1 Rz gm2, about 0.58 mS at tt:
-* |Z| of vref stays near 1/G up to the unity-gain frequency G/C (0.45 MHz at tt) and falls as 1/(2 pi f C)
-* above it. The pole of Rz with bx's 10 fF and the resistor's own 70 fF lies about 5 times above that unity.
-* Cc is large, so the integral path is slow and small (a kick of Q leaves Q/(G Rz Cc), about 5 uV for 50 fC),
-* and a kick settles with vref's own time constant C/G, 0.3 us.
+* two stages in unity gain with a large capacitor on vref; rz and cc on bx set the output conductance above their
+* zero, and cc is large so that the slow integral path takes only a few microvolts of a kick
 XBT1 btail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 4 units of 0.25 uA; VSD 0.33 V at ss_cold over its 0.30 V saturation voltage
 XBT2 btail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBT3 btail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

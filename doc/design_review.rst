@@ -113,3 +113,49 @@ Second review
      - None yet. Rounding needs the trial to use the even tap below the final odd tap, which the DAC ports do not
        carry. The 0.5 mV row keeps 0.3 mV for the comparator and the finite gain.
      - row ``trim_mismatch``; the stretch row ``offset_trimmed_stretch`` is printed
+
+Review of the sampled pedestal
+------------------------------
+
+The first noise run gave 835 uV at tt against 300 uV, because the ladder current's noise flowed into ``vref`` and
+reached ``pd`` through ``vp``. The plan was changed so that ``vp`` and the aux reference ``vr`` are sampled onto
+capacitors and held through the frame, and the changed plan was read by a reviewer who had no part in it, with
+only the requirements and the plan. The findings below were checked against the first cut's netlists and runs
+before the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Once ``vp`` is held, whatever moves ``vref`` moves ``pd`` against it. In auto-zero ``out`` swings to ``h``
+       and Cf pushes up to about 45 fC into ``vref`` through its 135 kOhm. In the first cut's 30 mismatch samples
+       ``vref`` at the start of the reset sat -0.56 to +0.41 mV from its value 1 ms later, which a held ``vp``
+       keeps for the whole frame. In evaluate the open-loop ramp pushes Cf's current into ``vref`` as well and
+       more than halves the evaluate gain.
+     - Fails a row
+     - ``vref`` is driven by a unity-gain buffer in ``bias`` with under 3 kOhm up to 1 MHz.
+     - ``offset`` under 30 mismatch samples (row ``vref_held_sample``); ``trim`` (row ``trim_mismatch``);
+       ``vref`` (rows ``vref_phase_margin`` and ``vref_impedance``); ``startup`` with the new loads on ``vref``
+   * - R16
+     - The beta multiplier runs in weak inversion, so a ladder current set by its PTAT drop through the ladder's
+       own poly still moves the span with absolute temperature: 5.64 mV at 0 C and 7.09 mV at 70 C against
+       5.89 to 6.51 mV.
+     - Fails a row
+     - The ladder current is to be the sum of the PTAT drop and the base-emitter voltage of the kit's vertical
+       PNP, each over generic poly, weighted for zero slope near 35 C. Not built yet.
+     - ``dac`` at every corner (rows ``dac_span``, ``dac_top``, ``dac_bottom``, in ``signoff/pending``)
+   * - R17
+     - BSIM4 in ngspice gives a diffusion no junction noise. S2's diffusion on ``pd`` has about 6 pS at ff_hot,
+       worth about 140 uV at the output over 250 ms, and the same conductance on ``vp`` lets Cp relax towards
+       ``tap`` within the frame, so part of its kT/C survives the double sampling.
+     - Degrades margin
+     - The noise figure adds the shot noise of each zero-bias diffusion on ``pd`` and ``vp`` from its conductance
+       at that corner, as terms of their own. Sp stays minimum and Cp is 4 pF.
+     - ``noise`` at every corner (``noise_junction_pd_uv`` and ``noise_junction_vp_uv``); tests of
+       ``benches/cds_noise.py``

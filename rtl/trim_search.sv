@@ -4,7 +4,7 @@ module trim_search
   import channel_pkg::*;
 #(
     parameter int SETTLE_CYCLES = 256,
-    parameter int PRIME_PASSES = 3
+    parameter int PRIME_PASSES = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,7 +26,7 @@ module trim_search
 
   state_t state;
   logic [8:0] settle_count;
-  logic [1:0] passes;
+  logic [3:0] passes;
   logic [4:0] result;
   logic [4:0] bit_mask;
   logic       waiting;
@@ -57,10 +57,10 @@ module trim_search
           if (settle_count == 9'(SETTLE_CYCLES - 1)) state <= PRIMING;
         end
 
-        // auto-zero passes with no decision, so h has settled from power-up
+        // auto-zero passes with no decision, so h, vr and the vref buffer have settled from the first charge of ch and cr
         PRIMING: begin
           if (!waiting && !busy && !start) begin
-            if (passes == 2'(PRIME_PASSES)) begin
+            if (passes == 4'(PRIME_PASSES)) begin
               state <= SEARCH;
             end else begin
               start <= 1'b1;
@@ -68,7 +68,7 @@ module trim_search
             end
           end else if (waiting && busy) begin
             waiting <= 1'b0;
-            passes <= passes + 2'd1;
+            passes <= passes + 4'd1;
           end
         end
 

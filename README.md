@@ -5,30 +5,39 @@ quad-junction photodetector in a fluorescence lab-on-chip. The photocurrent is i
 feedback capacitor, so 2 pA gives 2 V/s and a 250 ms frame ramps 0.5 V. An auxiliary nulling input auto-zeroes the
 OTA at the start of every frame, a T-switch whose middle node is held at `vref` keeps the reset switch's leakage
 off the input, and a 5-bit pedestal DAC, set at start-up by a successive search on a StrongARM comparator's
-decisions with the transistors in the loop, cancels what auto-zero leaves.
+decisions with the transistors in the loop, cancels what auto-zero leaves. The pedestal `vp` and the aux pair's
+reference `vr` are sampled onto capacitors before the reset and held through the frame, so the noise of the
+reference and of the ladder is frozen and the double sampling removes it. A buffer drives `vref`, so the charge
+that the switches push into it does not move it while `vp` is held.
 
 ```
              +----------------- Cf 1 pF ------------------+
              +---- S2 ----+---- S1 ----+                   |
              |            S3 to vref   |                   |
  pd >--------+------------------(-)    |                   |
- (2 pF)             vp ---------(+) OTA +-- out (Cc 10 pF) -+--> follower --> out
- trim_dac (5 bit) --^   h ------(-aux)  |
-                      vref -----(+aux)  +--> comparator (out against h) --> q --> trim logic
- bias: beta multiplier with start-up, vref, 1 uA references
+ (2 pF)     tap -- Sp -- vp --------(+) OTA +-- out (Cc 10 pF) -+--> follower --> out
+ trim_dac (5 bit)      (Cp 4 pF)            |
+             out -- Saux -- h (Ch 6 pF) ---(-aux)
+            vref -- Sr --- vr (Cr 6 pF) ---(+aux)  +--> comparator (out against h) --> q --> trim logic
+ bias: beta multiplier with start-up, vref with its filter and buffer, 1 uA references
 ```
 
 | Cell | Function |
 |---|---|
-| `ota` | folded cascode, pfet_01v8_lvt main pair, source-degenerated auxiliary nulling pair |
-| `switches` | T-switch S1, S2 and S3 in an isolated p-well tied to the middle node, auto-zero switch, gate drivers with break-before-make |
-| `core` | `ota`, `switches`, Cf, Ch (6 pF) and Cc (10 pF) |
+| `ota` | folded cascode, pfet_01v8_lvt main pair, source-degenerated auxiliary nulling pair, Cc (10 pF) |
+| `switches` | T-switch S1, S2 and S3 in an isolated p-well tied to the middle node; Saux and Sr on `az`; Sp on `track` in an isolated p-well tied to `tap`; Cf, Ch (6 pF), Cr (6 pF) and Cp (4 pF); gate drivers, with break-before-make for S1 and S3 |
+| `core` | `ota` and `switches` with the wires between them |
 | `follower` | nfet_01v8_lvt source follower in an isolated p-well, bulk tied to source |
-| `bias` | self-biased beta multiplier with start-up, `vref` and its filter, 1 uA references |
-| `trim_dac` | 64-segment poly ladder centred on `vref`, tree multiplexer on the odd taps |
+| `bias` | self-biased beta multiplier with start-up, `vref` with its filter and a unity-gain buffer, 1 uA references |
+| `trim_dac` | 64-segment poly ladder centred on `vref`, tree multiplexer on the odd taps, centre tap while `az` is high |
 | `comparator` | StrongARM latch with an SR latch |
 | `channel` | the analog top level |
 | `rtl/channel_control` | frame sequencer and trim search, SystemVerilog |
+
+Each frame opens with a 10 us window of 2 empty, 4 auto-zero, 1 gap and 3 reset cycles of the 1 MHz clock. `track`
+is high until the reset starts, so Sp takes the code's tap onto Cp during the gap and holds it from the reset to
+the next frame. Each step of the trim search has the same empty and auto-zero cycles, a one-cycle gap with `pd`
+held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` with the same charge as a frame.
 
 ## Results
 
