@@ -97,7 +97,8 @@ Second review
      - At power-up ``h`` starts at 0 V, and four auto-zero cycles leave it about 10 mV low, so the first decision
        can be wrong by 1.2 mV at the input.
      - Fails a row
-     - Three empty and auto-zero passes with no decision run before the first trial.
+     - Empty and auto-zero passes with no decision run before the first trial: three at first, ten since the
+       aux reference is sampled, so that ``vref`` has settled from the first charge of Cr (see R15).
      - ``channel`` and ``trim`` start from a discharged ``h``; ``trim_high`` adds a charge on ``h`` at every fall of
        ``az`` so that the search must end near code 25 (rows ``trim_high_offset`` and ``trim_high_code``)
    * - R13

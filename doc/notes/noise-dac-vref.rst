@@ -9,8 +9,13 @@ noise comes from the ladder's current source, its sink and their mirrors (``MFEE
 reference with a gain of about 3.8, so 74 uV/rtHz at 1 Hz appears at the output from ``MFEED`` alone. The bias
 share is the beta multiplier's own noise on ``vref``.
 
-This failure is open. Two ways out keep the ports of the plan but change the architecture, so they need a
-review first. The ladder can be placed in series with the ``vref`` branch, so that one current runs through it
-and no difference current reaches ``vref``. Or ``vp`` and the auxiliary reference can be sampled onto capacitors
-at the end of the reset and held through integration, which freezes the reference noise so that the double
-sampling removes it.
+Two ways out kept the ports of the plan but changed the architecture: the ladder in series with the ``vref``
+branch, so that no difference current reaches ``vref``, or ``vp`` and the auxiliary reference sampled onto
+capacitors before the reset and held through integration, which freezes the reference noise so that the double
+sampling removes it. The second was reviewed (see the design review, Review of the sampled pedestal) and built:
+Sp samples the tap onto Cp, Sr samples ``vref`` onto Cr, and a buffer drives ``vref``.
+
+The noise bench, with ``vp``, ``vr`` and ``h`` held and the junction terms of ``pd`` and ``vp`` added, now gives
+148 uV at tt, 135 uV at ss_cold and 225 uV at ff_hot. The DAC's share fell from 766 uV to 0.004 uV at tt and the
+bias share from 249 to 32 uV. At ff_hot the largest terms are the diffusion of S2 on ``pd`` (136 uV), the OTA
+(128 uV) and the follower (74 uV).

@@ -43,30 +43,40 @@ held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` wit
 
 Every figure below is from `signoff run signoff/channel.toml` on the schematic netlists of these sources: kit
 devices with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high)
-and ff_hot (1.98 V, 70 C, passives low). Mismatch rows ran 30 samples (auto-zero offset) and 10 samples (trim) at
-tt. No layout has been drawn, so no figure is extracted, and the model is not built.
+and ff_hot (1.98 V, 70 C, passives low). The auto-zero offset and the held `vref` ran 30 mismatch samples at each
+corner, and the trim 10 samples at tt. No layout has been drawn, so no figure is extracted, and the model is not
+built.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.981 | 1.760 | 2.244 | met |
-| Slope against 1/C of Cf (%) | -5 to 5 | -1.02 | -1.12 | -1.07 | met |
-| Offset after trim (mV) | -0.5 to 0.5 | -0.061 | -0.017 | -0.078 | met (stretch 0.2 met) |
-| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.27 worst | | | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | -3 to 3 | -0.28 to 0.40 | | | met |
+| Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.982 | 1.761 | 2.243 | met |
+| Slope against 1/C of Cf (%) | -5 to 5 | -1.02 | -1.09 | -1.12 | met |
+| Offset after trim (mV) | -0.5 to 0.5 | -0.145 | -0.077 | -0.192 | met (stretch 0.2 met) |
+| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.20 worst | | | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.51 | 1.87 | 0.27 | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.006 | 0.009 | 0.007 | met |
+| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.014 | 0.027 | 0.023 | met |
 | Reset-switch leakage (fA) | 50 | 0.035 | 0.000 | 3.15 | met |
-| Output noise with double sampling (uV rms) | 300 | 835 | 752 | 940 | missed |
-| Phase margin, auto-zero (deg) | 60 | 88.7 | 73.3 | 89.1 | met |
-| Phase margin, reset (deg) | 60 | 84.6 | 83.7 | 84.3 | met |
-| Phase margin, integrate (deg) | 60 | 87.6 | 87.8 | 87.3 | met |
-| Output span (V) | 0.5 | 0.88 | 0.72 | 1.01 | met |
-| Supply current (uA) | 40 at tt | 32.8 | | | met |
-| Bias start-up after a 10 us ramp (us) | 100 | 17.0 | 14.2 | 13.4 | met |
+| Output noise with double sampling (uV rms) | 300 | 148 | 135 | 225 | met |
+| Phase margin, auto-zero (deg) | 60 | 89.2 | 73.0 | 89.4 | met |
+| Phase margin, reset (deg) | 60 | 85.0 | 84.2 | 84.7 | met |
+| Phase margin, integrate (deg) | 60 | 87.8 | 88.1 | 87.5 | met |
+| Phase margin, `vref` buffer (deg) | 60 | 67.7 | 67.3 | 68.3 | met |
+| `vref` output impedance, 1 Hz to 1 MHz (kOhm) | 3 | 1.91 | 2.21 | 1.68 | met |
+| Output span (V) | 0.5 | 0.87 | 0.71 | 1.01 | met |
+| Supply current (uA) | 40 at tt | 35.3 | | | met |
+| Bias start-up after a 10 us ramp (us) | 100 | 17.9 | 12.7 | 15.0 | met |
+| `vref` within 1 mV after a 10 us ramp (us) | 200 | 125 | 145 | 107 | met |
 | Trim code | | 15 | 15 | 15 | |
-| DAC span, code 0 to 31, reference from the bias block (mV) | 5.89 to 6.51 | 6.22 | 5.91 | 7.01 | missed at ff_hot, ladder ends also at ss_cold |
+| DAC span, code 0 to 31, reference from the bias block (mV) | 5.89 to 6.51 | 6.22 | 5.91 | 7.01 | missed at ff_hot, top end also at ss_cold |
 
-The noise bench lists each block's share of the output noise after double sampling (uV rms, tt): trim DAC 766,
-bias 249, OTA 97, follower 67, switches and comparator under 0.1, and 64 uV of kT/C from the next stage's two
-samples on 2 pF. The DAC's share is the noise of its ladder current source and sink, which flows into `vref`.
+The noise figure is an estimate from .noise in integration with `vp`, `vr` and `h` held at their sampled levels,
+plus terms that .noise cannot give: 64 to 69 uV of kT/C from the next stage's two samples on 2 pF, and the shot
+noise of the zero-bias diffusions on `pd` (S2) and `vp` (Sp), which BSIM4 leaves out. At tt the shares are OTA
+110, follower 68, bias 32, `pd` diffusion 12 and `vp` diffusion 5 uV rms. At ff_hot they are `pd` diffusion 136,
+OTA 128, follower 74, `vp` diffusion 59 and bias 45 uV rms, and the trim DAC's share is under 0.1 uV at every
+corner.
+
 Every row that is missed stands in `signoff/pending` with its figures, together with the parts that are not built
 yet: the Python model, the drawn core, the logic testbench and flow, the datasheet, and the layout, model and
 logic faults.
