@@ -43,9 +43,8 @@ held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` wit
 
 Every figure below is from `signoff run signoff/channel.toml` on the schematic netlists of these sources: kit
 devices with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high)
-and ff_hot (1.98 V, 70 C, passives low). The auto-zero offset and the held `vref` ran 30 mismatch samples at each
-corner, and the trim 10 samples at tt. No layout has been drawn, so no figure is extracted, and the model is not
-built.
+and ff_hot (1.98 V, 70 C, passives low). Mismatch rows ran 30 samples (auto-zero offset, held `vref`) and 10
+samples (trim) at tt. No layout has been drawn, so no figure is extracted, and the model is not built.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -53,8 +52,8 @@ built.
 | Slope against 1/C of Cf (%) | -5 to 5 | -1.02 | -1.09 | -1.12 | met |
 | Offset after trim (mV) | -0.5 to 0.5 | -0.145 | -0.077 | -0.192 | met (stretch 0.2 met) |
 | Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.20 worst | | | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.51 | 1.87 | 0.27 | met |
-| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.006 | 0.009 | 0.007 | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.51 | | | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.006 | | | met |
 | `vref` movement during a trial, worst of five (mV) | 0.05 | 0.014 | 0.027 | 0.023 | met |
 | Reset-switch leakage (fA) | 50 | 0.035 | 0.000 | 3.15 | met |
 | Output noise with double sampling (uV rms) | 300 | 148 | 135 | 225 | met |
@@ -76,6 +75,10 @@ noise of the zero-bias diffusions on `pd` (S2) and `vp` (Sp), which BSIM4 leaves
 110, follower 68, bias 32, `pd` diffusion 12 and `vp` diffusion 5 uV rms. At ff_hot they are `pd` diffusion 136,
 OTA 128, follower 74, `vp` diffusion 59 and bias 45 uV rms, and the trim DAC's share is under 0.1 uV at every
 corner.
+
+The same 30 samples run at ss_cold and ff_hot with `signoff sim signoff/channel.toml offset --corner CORNER` gave
+an auto-zero offset of 1.87 and 0.27 mV at 3 sigma and a held `vref` within 0.009 and 0.007 mV. These runs are
+outside CI.
 
 Every row that is missed stands in `signoff/pending` with its figures, together with the parts that are not built
 yet: the Python model, the drawn core, the logic testbench and flow, the datasheet, and the layout, model and
