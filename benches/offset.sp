@@ -1,11 +1,11 @@
-input offset after one auto-zero and reset, trim code at mid-scale, phases from bench sources
+input offset after one auto-zero and reset, trim code at mid-scale, phases from the trim logic
 
 .include frame_phases.spice
 
-.save v(pd) v(xdut.vref) v(xdut.h) v(rst) v(track)
+.save v(pd) v(xdut.vref) v(xdut.h) v(az) v(rst) v(track)
 
 .control
-tran 20n 1.85m 0 5u
+tran 20n 1.7m 0 5u
 
 meas tran reset_end when v(rst)=0.9 fall=last
 let early = reset_end + 0.1m
@@ -15,12 +15,14 @@ meas tran offset_mean avg offset from=$&early to=$&late
 let offset_az_mv = 1000 * offset_mean
 
 * what the aux pair holds on h at the end of the last auto-zero
-meas tran h_held find v(xdut.h) at=773.9u
-meas tran vref_held find v(xdut.vref) at=773.9u
+meas tran az_end when v(az)=0.9 fall=last
+let held = az_end - 0.1u
+meas tran h_held find v(xdut.h) at=$&held
+meas tran vref_held find v(xdut.vref) at=$&held
 let h_minus_vref_mv = 1000 * (h_held - vref_held)
 
 * vref when sp opens against its value 1 ms later; a held vp keeps the difference for the whole frame
-meas tran track_fall when v(track)=0.9 fall=1
+meas tran track_fall when v(track)=0.9 fall=last
 let track_late = track_fall + 1m
 meas tran vref_at_fall find v(xdut.vref) at=track_fall
 meas tran vref_after find v(xdut.vref) at=$&track_late

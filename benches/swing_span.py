@@ -48,16 +48,27 @@ def span(time, volts, start, step=0.01, band=0.02):
     return steps * step
 
 
+def reset_end(time, rst):
+    """Time of the last fall of rst through half its highest level."""
+    half = max(rst) / 2
+    falls = [time[index - 1] + (rst[index - 1] - half) / (rst[index - 1] - rst[index]) * (time[index] - time[index - 1])
+             for index in range(1, len(time)) if rst[index - 1] >= half > rst[index]]
+    if not falls:
+        raise DataError("rst never falls")
+    return falls[-1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveform", help="wrdata file of the output voltage against time")
-    parser.add_argument("--start", type=float, required=True, help="time at which the steps begin (s)")
+    parser.add_argument("waveform", help="wrdata file of the output voltage and rst against time")
+    parser.add_argument("--settle", type=float, required=True, help="time from the end of the reset to the first step (s)")
     parser.add_argument("--step", type=float, default=0.01, help="step height (V)")
     parser.add_argument("--band", type=float, default=0.02, help="allowed slope change as a fraction")
     args = parser.parse_args(argv)
     try:
-        columns = read_columns(args.waveform, ["out"])
-        value = span(columns["scale"], columns["out"], args.start, args.step, args.band)
+        columns = read_columns(args.waveform, ["out", "rst"])
+        start = reset_end(columns["scale"], columns["rst"]) + args.settle
+        value = span(columns["scale"], columns["out"], start, args.step, args.band)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

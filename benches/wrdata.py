@@ -19,7 +19,7 @@ def read_columns(path, names):
         raise DataError(f"{path} does not exist")
     rows = []
     for number, line in enumerate(path.read_text().split("\n"), 1):
-        if not line.strip():
+        if not line.strip() or line.startswith("#"):
             continue
         try:
             values = [float(word) for word in line.split()]

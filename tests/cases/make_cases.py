@@ -9,7 +9,8 @@ HERE = Path(__file__).resolve().parent
 
 
 def write(name, rows, note):
-    lines = [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    lines = [f"# written by tests/cases/make_cases.py: {note}"]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
     (HERE / name).write_text("\n".join(lines) + "\n")
     print(f"{name}: {note}")
 
@@ -25,7 +26,7 @@ def linear_grid(start, stop, step):
 
 def raw_header(vectors, values_line):
     names = list(vectors)
-    lines = ["Title: test case", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+    lines = ["Title: test case written by tests/cases/make_cases.py", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
     lines += [f"\t{index}\t{vector}\tvoltage-density" for index, vector in enumerate(names)]
     return lines + [values_line]
@@ -90,8 +91,8 @@ def main():
     (HERE / "cut_noise.raw").write_text("\n".join(text[: len(text) // 2]) + "\n")
     print("cut_noise.raw: the first half of white_noise.raw")
 
-    # ramps: time, output voltage
-    def ramp(knee_volts, factor, rising=True):
+    # ramps: time, output voltage, time, rst
+    def ramp(knee_volts, factor, rising=True, reset=(0.8e-3, 1e-3)):
         rows = []
         sign = 1 if rising else -1
         for t in linear_grid(0.0, 12e-3, 10e-6):
@@ -99,14 +100,18 @@ def main():
             if excursion > knee_volts:
                 excursion = knee_volts + (excursion - knee_volts) * factor
             jump = 0.001 if t > 0.5e-3 else 0.0
-            rows.append((t, 0.7 + sign * (jump + excursion)))
+            rst = 1.8 if reset and reset[0] <= t < reset[1] else 0.0
+            rows.append((t, 0.7 + sign * (jump + excursion), t, rst))
         return rows
 
     write("ramp_slows.txt", ramp(0.5, 0.95), "100 V/s from 1 ms, 5 % slower beyond 0.5 V, a 1 mV step at 0.5 ms")
     write("ramp_speeds.txt", ramp(0.3, 1.03), "100 V/s from 1 ms, 3 % faster beyond 0.3 V")
     write("ramp_falls.txt", ramp(0.5, 0.95, rising=False), "the first ramp, falling")
     write("ramp_straight.txt", ramp(5.0, 1.0), "100 V/s from 1 ms with no bend, 1.1 V in all")
-    (HERE / "garbled.txt").write_text("0.0 1.0\n1.0e-3 not-a-number\n")
+    write("ramp_early_reset.txt", ramp(0.5, 0.95, reset=(0.1e-3, 0.2e-3)), "the first ramp with its reset ending at 0.2 ms")
+    write("ramp_no_reset.txt", ramp(0.5, 0.95, reset=None), "the first ramp with rst never high")
+    (HERE / "garbled.txt").write_text("# written by tests/cases/make_cases.py: a row with a word in it\n"
+                                      "0.0 1.0 0.0 0.0\n1.0e-3 not-a-number 1.0e-3 0.0\n")
     print("garbled.txt: a row with a word in it")
 
 
