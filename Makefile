@@ -2,7 +2,10 @@ PYTHON ?= python3
 RTL := rtl/channel_pkg.sv rtl/frame_sequencer.sv rtl/trim_search.sv rtl/channel_control.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables rtl sim pytest test clean
+CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
+CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
+
+.PHONY: all deps tables rtl sim pytest test crossings clean
 
 all: tables rtl
 
@@ -30,6 +33,14 @@ pytest: deps
 test: all pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# outside CI: each block's shortest bench and the channel bench at the supply and temperature crossings
+crossings: deps rtl
+	@mkdir -p build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
+	$(PYTHON) benches/crossings_table.py build/crossings.log --crossings benches/crossings.toml \
+		--command "make crossings" > doc/crossings.rst; exit $$status
 
 clean:
 	rm -rf build
