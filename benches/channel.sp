@@ -19,11 +19,15 @@ iphoto pd 0 pwl(0 0 615u 0 616u 50p 10.515m 50p 10.516m 2p)
 xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
 cload out 0 10p
 
-* copy of the feedback capacitor, for 1/C at this corner
-xcopy copy 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-vcopy copy 0 pwl(0 0 40m 4)
+* a second switches cell in integrate, for C between out and pd as drawn: out ramps 0.5 V at 100 V/s
+* while pd and every held node sit at a fixed 0.7 V, from a supply of its own
+xcopy copy_vdd 0 copy_out copy_pd copy_level copy_level copy_level copy_level copy_level 0 0 0 0 switches
+vcopy_supply copy_vdd 0 {vdd}
+vcopy_out copy_out 0 pwl(0 0.7 20m 0.7 25m 1.2)
+vcopy_pd copy_pd 0 0.7
+vcopy_level copy_level 0 0.7
 
-.save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy)
+.save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy_pd)
 .save v(xdut.xcore.xswitches.g1) v(xdut.xcore.xswitches.g3)
 
 .control
@@ -37,8 +41,7 @@ meas tran out_start find v(out) at=$&window_start
 meas tran out_stop find v(out) at=$&window_stop
 let gain_vps = (out_stop - out_start) / 20m
 
-let late = reset_end + 2m
-meas tran copy_current avg i(vcopy) from=$&late to=32m
+meas tran copy_current avg i(vcopy_pd) from=21m to=24m
 let feedback_farad = abs(copy_current) / 100
 let slope_error_pct = 100 * (gain_vps * feedback_farad / 2p - 1)
 
