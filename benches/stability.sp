@@ -1,29 +1,44 @@
 phase margin of the three loops around the OTA output, by double injection at the OTA output
 
-.include probed_channel.spice
+* the channel with its loop opened between the drawn cells: ota_out is the OTA's output, integ the switches' out
+.subckt opened_channel vdd vss pd out integ ota_out h az hold rst track cmp_clk d0 d1 d2 d3 d4 q
+Xbias vdd vss vref ib_ota ib_fol ib_dac bias
+Xota vdd vss vp pd vr h ota_out ib_ota ota
+Xswitches vdd vss integ pd h vr vref tap vp az hold rst track switches
+Xdac vdd vss vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
+Xcomparator vdd vss integ h cmp_clk q comparator
+Xfollower vdd vss integ out ib_fol follower
+Cwire_pd pd vss 10f
+Cwire_out integ vss 20f
+Cwire_h h vss 10f
+Cwire_vr vr vss 10f
+Cwire_vp vp vss 10f
+Cwire_tap tap vss 10f
+Cwire_vref vref vss 30f
+.ends opened_channel
 
 vsup vdd 0 {vdd}
 von on 0 {vdd}
 voff off 0 0
 
 * auto-zero, voltage and current injection
-xazv vdd 0 pdazv folazv yazv xazv hazv on on off on off off off off off on qazv probed_channel
+xazv vdd 0 pdazv folazv yazv xazv hazv on on off on off off off off off on qazv opened_channel
 vazv yazv xazv dc 0 ac 1
-xazi vdd 0 pdazi folazi yazi xazi hazi on on off on off off off off off on qazi probed_channel
+xazi vdd 0 pdazi folazi yazi xazi hazi on on off on off off off off off on qazi opened_channel
 vazi yazi xazi dc 0 ac 0
 iazi 0 xazi dc 0 ac 1
 
 * reset
-xrsv vdd 0 pdrsv folrsv yrsv xrsv hrsv off off on off off off off off off on qrsv probed_channel
+xrsv vdd 0 pdrsv folrsv yrsv xrsv hrsv off off on off off off off off off on qrsv opened_channel
 vrsv yrsv xrsv dc 0 ac 1
-xrsi vdd 0 pdrsi folrsi yrsi xrsi hrsi off off on off off off off off off on qrsi probed_channel
+xrsi vdd 0 pdrsi folrsi yrsi xrsi hrsi off off on off off off off off off on qrsi opened_channel
 vrsi yrsi xrsi dc 0 ac 0
 irsi 0 xrsi dc 0 ac 1
 
 * integrate; the integrator gets a dc path through a noiseless 1e13 ohm element
-xinv vdd 0 pdinv folinv yinv xinv hinv off off off off off off off off off on qinv probed_channel
+xinv vdd 0 pdinv folinv yinv xinv hinv off off off off off off off off off on qinv opened_channel
 vinv yinv xinv dc 0 ac 1
-xini vdd 0 pdini folini yini xini hini off off off off off off off off off on qini probed_channel
+xini vdd 0 pdini folini yini xini hini off off off off off off off off off on qini opened_channel
 vini yini xini dc 0 ac 0
 iini 0 xini dc 0 ac 1
 rfinv yinv pdinv 1e13 noisy=0
@@ -38,14 +53,14 @@ rhrsv hrsv held_level 1e9 noisy=0
 rhrsi hrsi held_level 1e9 noisy=0
 rhinv hinv held_level 1e9 noisy=0
 rhini hini held_level 1e9 noisy=0
-rrrsv xrsv.xcore.vr held_r 1e9 noisy=0
-rrrsi xrsi.xcore.vr held_r 1e9 noisy=0
-rrinv xinv.xcore.vr held_r 1e9 noisy=0
-rrini xini.xcore.vr held_r 1e9 noisy=0
-rprsv xrsv.xcore.vp held_p 1e9 noisy=0
-rprsi xrsi.xcore.vp held_p 1e9 noisy=0
-rpinv xinv.xcore.vp held_p 1e9 noisy=0
-rpini xini.xcore.vp held_p 1e9 noisy=0
+rrrsv xrsv.vr held_r 1e9 noisy=0
+rrrsi xrsi.vr held_r 1e9 noisy=0
+rrinv xinv.vr held_r 1e9 noisy=0
+rrini xini.vr held_r 1e9 noisy=0
+rprsv xrsv.vp held_p 1e9 noisy=0
+rprsi xrsi.vp held_p 1e9 noisy=0
+rpinv xinv.vp held_p 1e9 noisy=0
+rpini xini.vp held_p 1e9 noisy=0
 
 * photodiode and output load of each copy
 cpdazv pdazv 0 2p
@@ -72,7 +87,7 @@ op
 let held = v(hazv)
 set held = "$&held"
 alter vhold dc=$held
-let held = v(xazv.xcore.vr)
+let held = v(xazv.vr)
 set held = "$&held"
 alter vhold_r dc=$held
 let held = v(xinv.tap)

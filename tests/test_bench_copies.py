@@ -12,27 +12,21 @@ def elements(path, name):
     return sorted(line for line in lines if line and not line.startswith("*"))
 
 
-def test_probed_core_is_the_core_with_its_ota_output_apart():
+def test_opened_channel_is_the_channel_with_its_ota_output_apart():
     core = elements(ROOT / "cells" / "core.spice", "core")
-    probed = elements(ROOT / "benches" / "probed_channel.spice", "probed_core")
-    expected = sorted(line.replace(" out ib ota", " ota_out ib ota") for line in core)
-    assert probed == expected
+    ports = dict(zip("vdd vss pd out tap vref h az hold rst track ib".split(),
+                     "vdd vss pd integ tap vref h az hold rst track ib_ota".split()))
+    renamed = [" ".join(ports.get(word, word) for word in line.split()) for line in core]
+    renamed = [line.replace(" integ ib_ota ota", " ota_out ib_ota ota").replace("cwire_out integ", "cwire_out integ")
+               for line in renamed]
+    channel = [line for line in elements(ROOT / "cells" / "channel.spice", "channel") if not line.startswith("xcore ")]
+    opened = elements(ROOT / "benches" / "stability.sp", "opened_channel")
+    assert opened == sorted(renamed + channel)
 
 
-def test_probed_channel_is_the_channel_with_the_probed_core():
-    channel = elements(ROOT / "cells" / "channel.spice", "channel")
-    probed = elements(ROOT / "benches" / "probed_channel.spice", "probed_channel")
-    expected = sorted(line.replace(" integ tap vref h az hold rst track ib_ota core",
-                                   " integ ota_out tap vref h az hold rst track ib_ota probed_core")
-                      for line in channel)
-    assert probed == expected
-
-
-def test_feedback_capacitor_copy_in_the_channel_bench_matches_cf():
-    cf = next(line for line in elements(ROOT / "cells" / "switches.spice", "switches") if line.startswith("xcf "))
+def test_channel_bench_takes_its_capacitance_from_a_switches_cell():
     bench = (ROOT / "benches" / "channel.sp").read_text().lower()
-    copy = re.search(r"(?m)^xcopy copy 0 (\S+ w=\S+ l=\S+)", bench)[1]
-    assert cf.endswith(copy)
+    assert re.search(r"(?m)^xcopy( \S+){13} switches$", bench)
 
 
 def test_junction_probes_in_the_noise_bench_match_the_diffusions_on_pd_and_vp():

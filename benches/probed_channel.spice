@@ -1,20 +1,0 @@
-* the channel with its core's loop opened at the OTA output: ota_out is the OTA's own node, out is the rest of the net
-.subckt probed_core vdd vss pd out ota_out tap vref h az hold rst track ib
-Xota vdd vss vp pd vr h ota_out ib ota
-Xswitches vdd vss out pd h vr vref tap vp az hold rst track switches
-Cwire_pd pd vss 10f
-Cwire_out out vss 20f
-Cwire_h h vss 10f
-Cwire_vr vr vss 10f
-Cwire_vp vp vss 10f
-.ends probed_core
-
-.subckt probed_channel vdd vss pd out integ ota_out h az hold rst track cmp_clk d0 d1 d2 d3 d4 q
-Xbias vdd vss vref ib_ota ib_fol ib_dac bias
-Xcore vdd vss pd integ ota_out tap vref h az hold rst track ib_ota probed_core
-Xdac vdd vss vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
-Xcomparator vdd vss integ h cmp_clk q comparator
-Xfollower vdd vss integ out ib_fol follower
-Cwire_tap tap vss 10f
-Cwire_vref vref vss 30f
-.ends probed_channel
