@@ -44,10 +44,75 @@ XPFOL1 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29
 XPFOL2 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPFOL3 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPFOL4 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC1 ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC2 ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC3 ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC4 ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ib_dac, the ladder current: V(rtop)/RP + VBE/RV, both over res_generic_po like the ladder, so the span is a
+* voltage times a ratio of like resistors. rtop rises 0.16 mV/K (0.20 %/K) and VBE falls 2.0 mV/K (0.32 %/K), so
+* RV = 12.6 RP weights them for zero slope near 35 C: 0.61 uA PTAT and 0.39 uA VBE at 35 C.
+* Each part is an amplifier driving an nmos follower onto its resistor, the follower's drain current mirrored
+* into ib_dac. The follower keeps the second pole at the resistor high, and starts: at zero current the
+* feedback input sits at vss and the amplifier's output rises.
+* PTAT part: a pmos pair at the 77 mV of rtop
+XLPT lpt pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, one unit of 0.25 uA
+XLPA lpd rtop lpt vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard vt, well on vdd: the source sits 0.6 to 0.8 V over rtop, the pair keeps VSD over the mirror's VGS
+XLPB lpg lpx lpt vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLPMA lpd lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, diode on the rtop side; lvt like the follower, so lpg sits 77 mV over lpd
+XLPMB lpg lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPF lpm lpg lpx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RP, 0.61 uA near the mirror's density
+XLPD lpm lpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the follower's current
+XLPO ib_dac lpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its copy into ib_dac
+XLPC vss lpg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pF, dominant pole on lpg
+XLRP1 lpx lrp1 sky130_fd_pr__res_generic_po w=1 l=627 $ 4 x 32 kohm, 128 kohm: 0.61 uA at 78 mV
+XLRP2 lrp1 lrp2 sky130_fd_pr__res_generic_po w=1 l=627
+XLRP3 lrp2 lrp3 sky130_fd_pr__res_generic_po w=1 l=627
+XLRP4 lrp3 vss sky130_fd_pr__res_generic_po w=1 l=627
+Cwire_lrp0 lpx vss 60f $ poly over field, 0.11 fF/um2 and the edges, a segment on each node
+Cwire_lrp1 lrp1 vss 60f
+Cwire_lrp2 lrp2 vss 60f
+Cwire_lrp3 lrp3 vss 60f
+* VBE part: the pnp's VBE at one unit of 0.25 uA and an nmos pair
+XLQB lve pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pnp bias, one unit
+XLQ vss vss lve sky130_fd_pr__pnp_05v5_W3p40L3p40 $ the kit's larger vertical pnp, collector and base on vss
+XLVT lvt ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail, a copy of XN1, 0.25 uA
+XLVA lvd lve lvt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt: the tail keeps 0.2 V with VBE at 0.55 V (ff_hot)
+XLVB lvg lvx lvt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLVMA lvd lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, diode on the pnp side
+XLVMB lvg lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLVF lvm lvg lvx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RV, 0.39 uA
+XLVD lvm lvm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the follower's current
+XLVO ib_dac lvm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its copy into ib_dac
+XLVC1 vss lvg vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF each, dominant pole on lvg under the pole of RV's own capacitance
+XLVC2 vss lvg vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLRV1 lvx lrv1 sky130_fd_pr__res_generic_po w=1 l=1984 $ 16 x 101 kohm, 1.62 Mohm: 0.39 uA at 0.63 V
+XLRV2 lrv1 lrv2 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV3 lrv2 lrv3 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV4 lrv3 lrv4 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV5 lrv4 lrv5 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV6 lrv5 lrv6 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV7 lrv6 lrv7 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV8 lrv7 lrv8 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV9 lrv8 lrv9 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV10 lrv9 lrv10 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV11 lrv10 lrv11 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV12 lrv11 lrv12 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV13 lrv12 lrv13 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV14 lrv13 lrv14 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV15 lrv14 lrv15 sky130_fd_pr__res_generic_po w=1 l=1984
+XLRV16 lrv15 vss sky130_fd_pr__res_generic_po w=1 l=1984
+Cwire_lrv0 lvx vss 250f $ poly over field, 0.11 fF/um2 and the edges, a segment on each node
+Cwire_lrv1 lrv1 vss 250f
+Cwire_lrv2 lrv2 vss 250f
+Cwire_lrv3 lrv3 vss 250f
+Cwire_lrv4 lrv4 vss 250f
+Cwire_lrv5 lrv5 vss 250f
+Cwire_lrv6 lrv6 vss 250f
+Cwire_lrv7 lrv7 vss 250f
+Cwire_lrv8 lrv8 vss 250f
+Cwire_lrv9 lrv9 vss 250f
+Cwire_lrv10 lrv10 vss 250f
+Cwire_lrv11 lrv11 vss 250f
+Cwire_lrv12 lrv12 vss 250f
+Cwire_lrv13 lrv13 vss 250f
+Cwire_lrv14 lrv14 vss 250f
+Cwire_lrv15 lrv15 vss 250f
 
 * vref_raw: the replica's VGS plus 0.2 V and its filter, buffered onto vref below
 XPREF1 vref_raw pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -193,4 +258,13 @@ Cwire_ngate ngate vss 3f
 Cwire_rtop rtop vss 2f
 Cwire_kick kick vss 1f
 Cwire_replica replica vss 2f
+Cwire_lpt lpt vss 2f
+Cwire_lpd lpd vss 2f
+Cwire_lpg lpg vss 2f
+Cwire_lpm lpm vss 2f
+Cwire_lve lve vss 2f
+Cwire_lvt lvt vss 2f
+Cwire_lvd lvd vss 2f
+Cwire_lvg lvg vss 2f
+Cwire_lvm lvm vss 2f
 .ends bias
