@@ -52,11 +52,11 @@ XPFOL4 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29
 * feedback input sits at vss and the amplifier's output rises.
 * PTAT part: a pmos pair at the 77 mV of rtop
 XLPT lpt pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, one unit of 0.25 uA
-XLPA lpd rtop lpt vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard vt, well on vdd: the source sits 0.6 to 0.8 V over rtop, the pair keeps VSD over the mirror's VGS
-XLPB lpg lpx lpt vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLPMA lpd lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, diode on the rtop side; lvt like the follower, so lpg sits 77 mV over lpd
-XLPMB lpg lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLPF lpm lpg lpx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RP, 0.61 uA near the mirror's density
+XLPA lpd rtop lpt vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2, as its offset is a share of 77 mV; standard vt with the well on vdd puts the source 1.1 V over rtop and leaves the pair 0.6 V of VSD over the mirror
+XLPB lpg lpx lpt vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLPMA lpd lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, diode on the rtop side; strong inversion, so its gm and offset at the input stay under the pair's
+XLPMB lpg lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLPF lpm lpg lpx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RP, 0.61 uA
 XLPD lpm lpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the follower's current
 XLPO ib_dac lpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its copy into ib_dac
 XLPC vss lpg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pF, dominant pole on lpg
@@ -72,11 +72,11 @@ Cwire_lrp3 lrp3 vss 60f
 XLQB lve pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pnp bias, one unit
 XLQ vss vss lve sky130_fd_pr__pnp_05v5_W3p40L3p40 $ the kit's larger vertical pnp, collector and base on vss
 XLVT lvt ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail, a copy of XN1, 0.25 uA
-XLVA lvd lve lvt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt: the tail keeps 0.2 V with VBE at 0.55 V (ff_hot)
-XLVB lvg lvx lvt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLVMA lvd lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, diode on the pnp side
-XLVMB lvg lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLVF lvm lvg lvx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RV, 0.39 uA
+XLVA lvd lve lvt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for offset; low vt: the tail keeps 0.2 V with VBE at 0.55 V (ff_hot)
+XLVB lvg lvx lvt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLVMA lvd lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, diode on the pnp side; strong inversion, like XLPMA
+XLVMB lvg lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLVF lvm lvg lvx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RV, 0.39 uA; at 1.62 V and 0 C it keeps only 0.1 V of VDS and works in triode, which the loop absorbs
 XLVD lvm lvm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the follower's current
 XLVO ib_dac lvm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its copy into ib_dac
 XLVC1 vss lvg vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9 pF each, dominant pole on lvg under the pole of RV's own capacitance
@@ -252,12 +252,6 @@ Cwire_ba ba vss 2f
 Cwire_bx bx vss 2f
 Cwire_bz bz vss 2f
 Cwire_vfb vfb vss 1f
-
-Cwire_pgate pgate vss 10f
-Cwire_ngate ngate vss 3f
-Cwire_rtop rtop vss 2f
-Cwire_kick kick vss 1f
-Cwire_replica replica vss 2f
 Cwire_lpt lpt vss 2f
 Cwire_lpd lpd vss 2f
 Cwire_lpg lpg vss 2f
@@ -267,4 +261,10 @@ Cwire_lvt lvt vss 2f
 Cwire_lvd lvd vss 2f
 Cwire_lvg lvg vss 2f
 Cwire_lvm lvm vss 2f
+
+Cwire_pgate pgate vss 10f
+Cwire_ngate ngate vss 3f
+Cwire_rtop rtop vss 2f
+Cwire_kick kick vss 1f
+Cwire_replica replica vss 2f
 .ends bias

@@ -14,70 +14,70 @@ Cwire_top top vss 2f
 Cwire_bottom bottom vss 2f
 
 * ladder, centre tap on vref
-XR0 bottom t1 sky130_fd_pr__res_generic_po w=1 l=0.985 $ 48 ohm/sq, 50 ohm gives 0.1 mv at 2 ua; the width of RP and RV in bias, so their ratio holds at every corner
-XR1 t1 t2 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR2 t2 t3 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR3 t3 t4 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR4 t4 t5 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR5 t5 t6 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR6 t6 t7 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR7 t7 t8 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR8 t8 t9 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR9 t9 t10 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR10 t10 t11 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR11 t11 t12 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR12 t12 t13 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR13 t13 t14 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR14 t14 t15 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR15 t15 t16 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR16 t16 t17 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR17 t17 t18 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR18 t18 t19 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR19 t19 t20 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR20 t20 t21 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR21 t21 t22 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR22 t22 t23 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR23 t23 t24 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR24 t24 t25 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR25 t25 t26 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR26 t26 t27 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR27 t27 t28 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR28 t28 t29 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR29 t29 t30 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR30 t30 t31 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR31 t31 vref sky130_fd_pr__res_generic_po w=1 l=0.985
-XR32 vref t33 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR33 t33 t34 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR34 t34 t35 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR35 t35 t36 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR36 t36 t37 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR37 t37 t38 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR38 t38 t39 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR39 t39 t40 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR40 t40 t41 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR41 t41 t42 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR42 t42 t43 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR43 t43 t44 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR44 t44 t45 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR45 t45 t46 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR46 t46 t47 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR47 t47 t48 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR48 t48 t49 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR49 t49 t50 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR50 t50 t51 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR51 t51 t52 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR52 t52 t53 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR53 t53 t54 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR54 t54 t55 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR55 t55 t56 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR56 t56 t57 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR57 t57 t58 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR58 t58 t59 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR59 t59 t60 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR60 t60 t61 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR61 t61 t62 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR62 t62 t63 sky130_fd_pr__res_generic_po w=1 l=0.985
-XR63 t63 top sky130_fd_pr__res_generic_po w=1 l=0.985
+XR0 bottom t1 sky130_fd_pr__res_generic_po w=1 l=0.978 $ 48 ohm/sq, 50 ohm gives 0.1 mv at 2 ua; the width of RP and RV in bias, so their ratio holds at every corner
+XR1 t1 t2 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR2 t2 t3 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR3 t3 t4 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR4 t4 t5 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR5 t5 t6 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR6 t6 t7 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR7 t7 t8 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR8 t8 t9 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR9 t9 t10 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR10 t10 t11 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR11 t11 t12 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR12 t12 t13 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR13 t13 t14 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR14 t14 t15 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR15 t15 t16 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR16 t16 t17 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR17 t17 t18 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR18 t18 t19 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR19 t19 t20 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR20 t20 t21 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR21 t21 t22 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR22 t22 t23 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR23 t23 t24 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR24 t24 t25 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR25 t25 t26 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR26 t26 t27 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR27 t27 t28 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR28 t28 t29 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR29 t29 t30 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR30 t30 t31 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR31 t31 vref sky130_fd_pr__res_generic_po w=1 l=0.978
+XR32 vref t33 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR33 t33 t34 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR34 t34 t35 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR35 t35 t36 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR36 t36 t37 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR37 t37 t38 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR38 t38 t39 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR39 t39 t40 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR40 t40 t41 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR41 t41 t42 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR42 t42 t43 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR43 t43 t44 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR44 t44 t45 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR45 t45 t46 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR46 t46 t47 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR47 t47 t48 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR48 t48 t49 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR49 t49 t50 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR50 t50 t51 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR51 t51 t52 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR52 t52 t53 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR53 t53 t54 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR54 t54 t55 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR55 t55 t56 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR56 t56 t57 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR57 t57 t58 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR58 t58 t59 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR59 t59 t60 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR60 t60 t61 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR61 t61 t62 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR62 t62 t63 sky130_fd_pr__res_generic_po w=1 l=0.978
+XR63 t63 top sky130_fd_pr__res_generic_po w=1 l=0.978
 
 * tap routing to the switch array
 Cwire_t1 t1 vss 2f
