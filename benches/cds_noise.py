@@ -49,10 +49,10 @@ def sampled_ktc(capacitance, celsius):
 def device_totals(vectors):
     """Names of the per-device output noise densities, without the separate sources inside each device.
 
-    ngspice names a MOS total onoise.m.PATH and its sources PATH.id, PATH.1overf, and so on, while a resistor or a
-    diode is onoise_r.PATH or onoise_d.PATH with sources PATH_thermal, PATH_1overf, and so on.
+    ngspice names a MOS total onoise.m.PATH and its sources PATH.id, PATH.1overf, and so on, while a resistor, a
+    diode or a bipolar is onoise_r.PATH, onoise_d.PATH or onoise_q.PATH with sources PATH_thermal, PATH_ic, and so on.
     """
-    names = [name for name in vectors if name.startswith(("onoise.", "onoise_r.", "onoise_d."))]
+    names = [name for name in vectors if name.startswith(("onoise.", "onoise_r.", "onoise_d.", "onoise_q."))]
     present = set(names)
     return [name for name in names
             if name.rpartition(".")[0] not in present

@@ -2,8 +2,8 @@ Trim DAC ladder current from rtop and a VBE over generic poly
 =============================================================
 
 The span of the trim DAC is the ladder current times the ladder's ``res_generic_po``. With ``ib_dac`` from the
-beta multiplier (set by ``res_high_po``) it read 6.22, 5.91 and 7.01 mV at tt, ss_cold and ff_hot (see
-``trim_dac-span-corners.rst``). Following the plan and finding R16, ``ib_dac`` is now the sum of two currents, each
+beta multiplier (set by ``res_high_po``) it read 6.22, 5.91 and 7.01 mV at tt, ss_cold and ff_hot (see the note
+"Trim DAC span at the corners"). After finding R16 of the design review, ``ib_dac`` is now the sum of two currents, each
 a voltage over ``res_generic_po`` of the ladder's width, so that the span is a voltage times a ratio of like
 resistors:
 
@@ -138,8 +138,7 @@ Kit notes
   field and its edges).
 - ngspice names a bipolar transistor's noise generators ``onoise_q.PATH`` (``PATH_ib``, ``PATH_ic``,
   ``PATH_1overf``, and so on), a fourth prefix beside ``onoise.``, ``onoise_r.`` and ``onoise_d.``.
-  ``benches/cds_noise.py`` groups the per-block terms by the three prefixes only, so the pnp is missing from
-  ``term_bias_uv``. The totals (``noise_amplifier_uv``, ``noise_uv``) come from ``onoise_spectrum`` and include
-  it. Its share, taken by hand from the tt raw file with the script's own weighting, is 0.003 uV. The fix is to
-  add ``onoise_q.`` to the prefixes in ``device_totals``; this branch may not edit that script, so it is left for
-  the bench's owner.
+  ``benches/cds_noise.py`` grouped the per-block terms by the first three only, so the pnp was missing from
+  ``term_bias_uv``, while the totals (``noise_amplifier_uv``, ``noise_uv``) come from ``onoise_spectrum`` and
+  included it. Its share, taken by hand from the tt raw file with the script's own weighting, is 0.003 uV. The
+  script now takes ``onoise_q.`` as well, and its test case holds a bipolar.

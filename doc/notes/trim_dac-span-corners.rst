@@ -12,5 +12,5 @@ current in ``ib`` it read 6.22 mV at tt,
 -3.60 mV at ff_hot. The steps stayed monotonic at every corner (0.189 to 0.227 mV). The 5 % rows on the span and
 the ladder ends were missed at ff_hot, and the top end at ss_cold. Holding them needs a ladder current
 that scales as the inverse of a ``res_generic_po`` resistor. The bias block now makes it from ``rtop`` and a pnp's
-VBE over ``res_generic_po``, and the rows are met at every corner and crossing: see
-``trim_dac-ladder-current.rst``.
+VBE over ``res_generic_po``, and the rows are met at every corner and crossing: see the note
+"Trim DAC ladder current from rtop and a VBE over generic poly".
