@@ -148,9 +148,11 @@ before the change was built.
        own poly still moves the span with absolute temperature: 5.64 mV at 0 C and 7.09 mV at 70 C against
        5.89 to 6.51 mV.
      - Fails a row
-     - The ladder current is to be the sum of the PTAT drop and the base-emitter voltage of the kit's vertical
-       PNP, each over generic poly, weighted for zero slope near 35 C. Not built yet.
-     - ``dac`` at every corner (rows ``dac_span``, ``dac_top``, ``dac_bottom``, in ``signoff/pending``)
+     - The ladder current is the sum of the beta multiplier's resistor drop and the base-emitter voltage of the
+       kit's vertical PNP, each copied onto generic poly as wide as the ladder's. The drop proved less than PTAT
+       (0.20 %/K), so the two are weighted 0.61 uA to 0.39 uA for zero slope near 35 C.
+     - ``dac`` at every corner (rows ``dac_span``, ``dac_top``, ``dac_bottom``) and at the six crossings of
+       ``make crossings``
    * - R17
      - BSIM4 in ngspice gives a diffusion no junction noise. S2's diffusion on ``pd`` has about 6 pS at ff_hot,
        worth about 140 uV at the output over 250 ms, and the same conductance on ``vp`` lets Cp relax towards
