@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+"""Layout of the channel core on SKY130: the OTA and the switch cells."""
+
+import argparse
+import pathlib
+
+import gdstk
+
+# layers (sky130A.lyp)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# cut, enclosure below, enclosure above and smallest pad for each step of a via stack
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {
+    "li": ("mcon", 0.17, 0.08, 0.075),
+    "met1": ("via", 0.15, 0.085, 0.085),
+    "met2": ("via2", 0.20, 0.085, 0.085),
+    "met3": ("via3", 0.20, 0.09, 0.15),
+}
+MIN_PAD = {"li": 0.33, "met1": 0.32, "met2": 0.32, "met3": 0.5, "met4": 0.5}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """Fill a box with square cuts, centred, as many as fit."""
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = left + i * pitch, bottom + j * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def label(cell, text, layer, x, y, size=0.5):
+    """Port label with its pin shape on metal."""
+    number, datatype = PIN[layer]
+    half = size / 2
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+    cell.add(gdstk.rectangle((snap(x - half), snap(y - half)), (snap(x + half), snap(y + half)),
+                             layer=number, datatype=datatype))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+def via_stack(cell, x, y, bottom, top, width=0.0, height=0.0):
+    """Single cuts from one metal up to another, centred at (x, y), pads at least width by height."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for i, metal in enumerate(levels):
+        half_x, half_y = MIN_PAD[metal] / 2, MIN_PAD[metal] / 2
+        if i < len(levels) - 1:
+            cut, size, below, _ = CUTS[metal]
+            half_x = max(half_x, size / 2 + below)
+            half_y = max(half_y, size / 2 + below)
+            rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        if i > 0:
+            _, size, _, above = CUTS[levels[i - 1]]
+            half_x = max(half_x, size / 2 + above)
+            half_y = max(half_y, size / 2 + above)
+        half_x, half_y = max(half_x, width / 2), max(half_y, height / 2)
+        rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+# transistors
+
+CONTACT_SPACE = 0.29     # diffusion between gates, licon 0.17 with 0.06 either side
+GATE_CONTACT = (-0.45, -0.28)
+
+
+def implants(cell, model, x0, y0, x1, y1, well=True):
+    """Select, threshold and well layers around the diffusion box of a row of fingers."""
+    rect(cell, "psdm" if model.startswith("pfet") else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if model.endswith("lvt"):
+        rect(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if well and model.startswith("pfet"):
+        rect(cell, "nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+def sd_column(cell, x, y0, y1):
+    """Source or drain contacts: licon, li and mcon under a met1 strip as long as the diffusion."""
+    rows = max(1, int((y1 - y0 - 0.13 - 0.17) / 0.34 + 1e-6) + 1)
+    span = (rows - 1) * 0.34 + 0.17
+    bottom = snap((y0 + y1 - span) / 2)
+    cuts(cell, "licon", x - 0.085, bottom, x + 0.085, bottom + span, 0.17, 0.17)
+    rect(cell, "li", x - 0.085, bottom - 0.085, x + 0.085, bottom + span + 0.085)
+    cuts(cell, "mcon", x - 0.085, bottom - 0.085, x + 0.085, bottom + span + 0.085, 0.17, 0.19)
+    middle = (y0 + y1) / 2
+    half = max((y1 - y0) / 2, (span + 0.17) / 2 + 0.06, 0.2)
+    rect(cell, "met1", x - 0.115, middle - half, x + 0.115, middle + half)
+
+
+def gate_contact(cell, x, y):
+    """Poly contact below the diffusion at the centre of one gate, up to a met1 pad."""
+    low, high = y + GATE_CONTACT[0], y + GATE_CONTACT[1]
+    rect(cell, "licon", x - 0.085, low, x + 0.085, high)
+    rect(cell, "li", x - 0.165, low - 0.08, x + 0.165, high + 0.08)
+    rect(cell, "mcon", x - 0.085, low, x + 0.085, high)
+    rect(cell, "met1", x - 0.16, low - 0.075, x + 0.16, high + 0.075)
+
+
+def mos(cell, x, y, model, w, l, nf=1, dummies=False, well=True):
+    """Fingers of one width and length side by side, sharing every diffusion between two gates.
+
+    The diffusion's lower left corner sits at (x, y). Each gate has its poly contact below the
+    diffusion and each diffusion a met1 strip over it. A dummy at either end has its gate tied
+    in li to the outer diffusion. Returns the x of every diffusion strip and of every real gate.
+    """
+    count = nf + 2 * dummies
+    pitch = l + CONTACT_SPACE
+    right = x + count * pitch + CONTACT_SPACE
+    rect(cell, "diff", x, y, right, y + w)
+    columns = [x + CONTACT_SPACE / 2 + i * pitch for i in range(count + 1)]
+    gates = [x + CONTACT_SPACE + l / 2 + i * pitch for i in range(count)]
+    for gate in gates:
+        rect(cell, "poly", gate - l / 2, y + GATE_CONTACT[0] - 0.08, gate + l / 2, y + w + 0.13)
+    for column in columns:
+        sd_column(cell, column, y, y + w)
+    low, high = GATE_CONTACT
+    rect(cell, "npc", x, y + low - 0.1, right, y + high + 0.1)
+    for gate in gates:
+        gate_contact(cell, gate, y)
+    if dummies:
+        for gate, column in ((gates[0], columns[0]), (gates[-1], columns[-1])):
+            rect(cell, "li", column - 0.085, y + low - 0.08, column + 0.085, y + w / 2)
+            rect(cell, "li", min(gate, column) - 0.165, y + low - 0.08, max(gate, column) + 0.165, y + high + 0.08)
+        gates = gates[1:-1]
+    implants(cell, model, x, y, right, y + w, well)
+    return columns, gates
+
+
+# guard rings
+
+def ring(cell, x0, y0, x1, y1, kind):
+    """Tap ring of 0.17 um with licons and li; its inner edge is the box given."""
+    x0, y0, x1, y1 = x0 - 0.17, y0 - 0.17, x1 + 0.17, y1 + 0.17
+    sides = [(x0, y0, x1, y0 + 0.17), (x0, y1 - 0.17, x1, y1),
+             (x0, y0 + 0.17, x0 + 0.17, y1 - 0.17), (x1 - 0.17, y0 + 0.17, x1, y1 - 0.17)]
+    for left, bottom, right, top in sides:
+        rect(cell, "tap", left, bottom, right, top)
+        rect(cell, "li", left, bottom, right, top)
+    for left, bottom, right, top in sides[:2]:
+        cuts(cell, "licon", left + 0.34, bottom, right - 0.34, top, 0.17, 0.17)
+    for left, bottom, right, top in sides[2:]:
+        cuts(cell, "licon", left, bottom + 0.17, right, top - 0.17, 0.17, 0.17)
+    implant = "psdm" if kind == "p" else "nsdm"
+    outer = (x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    inner = (x0 + 0.295, y0 + 0.295, x1 - 0.295, y1 - 0.295)
+    rect(cell, implant, outer[0], outer[1], outer[2], inner[1])
+    rect(cell, implant, outer[0], inner[3], outer[2], outer[3])
+    rect(cell, implant, outer[0], inner[1], inner[0], inner[3])
+    rect(cell, implant, inner[2], inner[1], outer[2], inner[3])
+    if kind == "n":
+        rect(cell, "nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    return x0, y0, x1, y1
+
+
+def substrate_ring(cell, x0, y0, x1, y1):
+    return ring(cell, x0, y0, x1, y1, "p")
+
+
+def well_ring(cell, x0, y0, x1, y1):
+    return ring(cell, x0, y0, x1, y1, "n")
+
+
+# passives
+
+def mim(cell, x, y, w, l):
+    """One sky130_fd_pr__cap_mim_m3_1 unit with its lower left capm corner at (x, y).
+
+    The bottom plate is met3 0.2 um around capm; the top plate is met4 over a via3 array.
+    """
+    rect(cell, "met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    rect(cell, "capm", x, y, x + w, y + l)
+    cuts(cell, "via3", x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 0.8)
+    rect(cell, "met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+
+
+RES_HEAD = 2.0       # licon length in each end of a high-resistance strip
+
+
+def res_strip(cell, x, y, l):
+    """Vertical sky130_fd_pr__res_high_po strip of w = 0.35 centred on x, body from y to y + l.
+
+    Each head holds a 0.19 by 2.0 um licon under li, mcon and a met1 strip.
+    Returns the y of the lower and the upper met1 head.
+    """
+    top = y + l
+    rect(cell, "polyres", x - 0.175, y, x + 0.175, top)
+    rect(cell, "poly", x - 0.175, y - RES_HEAD - 0.08, x + 0.175, top + RES_HEAD + 0.08)
+    rect(cell, "rpm", x - 0.635, y - RES_HEAD - 0.28, x + 0.635, top + RES_HEAD + 0.28)
+    rect(cell, "psdm", x - 0.95, y - RES_HEAD - 0.855, x + 0.95, top + RES_HEAD + 0.855)
+    rect(cell, "npc", x - 0.27, y - RES_HEAD - 0.175, x + 0.27, top + RES_HEAD + 0.175)
+    for low, high in ((y - RES_HEAD, y), (top, top + RES_HEAD)):
+        rect(cell, "licon", x - 0.095, low, x + 0.095, high)
+        rect(cell, "li", x - 0.175, low - 0.08, x + 0.175, high + 0.08)
+        cuts(cell, "mcon", x - 0.085, low, x + 0.085, high, 0.17, 0.19)
+        rect(cell, "met1", x - 0.125, low - 0.06, x + 0.125, high + 0.06)
+    return y - RES_HEAD / 2, top + RES_HEAD / 2
+
+
+def poly_resistor(cell, x, y, l, segments, pitch=1.0):
+    """Straight strips in series, joined in li at alternate ends; returns both met1 ends."""
+    ends = []
+    for i in range(segments):
+        low, high = res_strip(cell, x + i * pitch, y, l)
+        ends.append((low, high))
+        if i:
+            join = y - RES_HEAD - 0.08 if i % 2 else y + l + RES_HEAD - 0.09
+            rect(cell, "li", x + (i - 1) * pitch - 0.175, join, x + i * pitch + 0.175, join + 0.17)
+    first = (x, ends[0][1])
+    last = (x + (segments - 1) * pitch, ends[-1][0] if segments % 2 else ends[-1][1])
+    return first, last
+
+
+# cells
+
+CELLS = {}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the core's cells as GDS.")
+    parser.add_argument("cells", nargs="*", help="cells to write, all by default")
+    parser.add_argument("--out", default="build/layout", help="output folder")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells or CELLS:
+        library = gdstk.Library()
+        library.add(CELLS[name]())
+        library.write_gds(out / f"{name}.gds")
+
+
+if __name__ == "__main__":
+    main()
