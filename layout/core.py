@@ -123,10 +123,13 @@ def mos(cell, x, y, model, w, l, nf=1, dummies=False, well=True):
     """Fingers of one width and length side by side, sharing every diffusion between two gates.
 
     The diffusion's lower left corner sits at (x, y). Each gate has its poly contact below the
-    diffusion and each diffusion a met1 strip over it. A dummy at either end has its gate tied
-    in li to the outer diffusion. Returns the x of every diffusion strip and of every real gate.
+    diffusion and each diffusion a met1 strip over it. Dummies (True for both ends, or "left" or
+    "right") have their gates tied in li to the outer diffusion. Returns the x of every diffusion
+    strip and of every real gate.
     """
-    count = nf + 2 * dummies
+    left = dummies in (True, "left")
+    right_dummy = dummies in (True, "right")
+    count = nf + left + right_dummy
     pitch = l + CONTACT_SPACE
     right = x + count * pitch + CONTACT_SPACE
     rect(cell, "diff", x, y, right, y + w)
@@ -140,11 +143,11 @@ def mos(cell, x, y, model, w, l, nf=1, dummies=False, well=True):
     rect(cell, "npc", x, y + low - 0.1, right, y + high + 0.1)
     for gate in gates:
         gate_contact(cell, gate, y)
-    if dummies:
-        for gate, column in ((gates[0], columns[0]), (gates[-1], columns[-1])):
-            rect(cell, "li", column - 0.085, y + low - 0.08, column + 0.085, y + w / 2)
-            rect(cell, "li", min(gate, column) - 0.165, y + low - 0.08, max(gate, column) + 0.165, y + high + 0.08)
-        gates = gates[1:-1]
+    ends = [(gates[0], columns[0])] * left + [(gates[-1], columns[-1])] * right_dummy
+    for gate, column in ends:
+        rect(cell, "li", column - 0.085, y + low - 0.08, column + 0.085, y + w / 2)
+        rect(cell, "li", min(gate, column) - 0.165, y + low - 0.08, max(gate, column) + 0.165, y + high + 0.08)
+    gates = gates[left:len(gates) - right_dummy]
     implants(cell, model, x, y, right, y + w, well)
     return columns, gates
 
@@ -233,9 +236,248 @@ def poly_resistor(cell, x, y, l, segments, pitch=1.0):
     return first, last
 
 
+# rows of devices with their routing
+
+TRACK = 0.8          # pitch of the met2 tracks beside a row
+SPINE = 1.0          # pitch of the met3 spines in the routing channel
+
+
+def fingers(pattern, devices):
+    """Fingers for a row pattern such as "AABBAABB": each letter names a (drain, gate, source).
+
+    Runs of one device share drains in pairs; a lone finger turns its drain towards the middle.
+    """
+    result = []
+    runs, start = [], 0
+    for i in range(1, len(pattern) + 1):
+        if i == len(pattern) or pattern[i] != pattern[start]:
+            runs.append((pattern[start], start, i - start))
+            start = i
+    for letter, first, length in runs:
+        drain, gate, source = devices[letter]
+        for _ in range(length // 2):
+            result += [(source, gate, drain), (drain, gate, source)]
+        if length % 2:
+            centre = first + length / 2 < len(pattern) / 2
+            result.append((source, gate, drain) if centre else (drain, gate, source))
+    return result
+
+
+def islands(w, l, row_fingers, dummies=True):
+    """Split fingers into islands of shared diffusion, with dummies at the two ends of the row."""
+    groups = [[row_fingers[0]]]
+    for finger in row_fingers[1:]:
+        if finger[0] == groups[-1][-1][2]:
+            groups[-1].append(finger)
+        else:
+            groups.append([finger])
+    result = [[w, l, group, False] for group in groups]
+    if dummies:
+        result[0][3] = "left"
+        result[-1][3] = "right" if len(result) > 1 else True
+    return result
+
+
+class Router:
+    """Rows of devices, each with met2 tracks beside it, joined by met3 spines on the left."""
+
+    def __init__(self, cell, x, nets):
+        self.cell = cell
+        self.x = x
+        self.spines = {net: x - (len(nets) - i) * SPINE for i, net in enumerate(nets)}
+        self.taps = {net: [] for net in nets}
+
+    def track(self, net, y, right):
+        spine = self.spines[net]
+        rect(self.cell, "met2", spine - 0.25, y - 0.2, right, y + 0.2)
+        self.taps[net].append(y)
+
+    def row(self, bottom, model, row_islands, body, gap=0.4):
+        """Draw a row above bottom; body is one net for a ring round the row or one for each island."""
+        cell = self.cell
+        gate_nets = list(dict.fromkeys(finger[1] for island in row_islands for finger in island[2]))
+        wmax = max(island[0] for island in row_islands)
+        y = bottom + 0.2 + (len(gate_nets) - 1) * TRACK + 0.6 + 0.17 + 0.9
+        kind = "n" if model.startswith("pfet") else "p"
+        columns, gates, boxes = [], [], []
+        x = self.x
+        for w, l, island, dummies in row_islands:
+            nets = [island[0][0]] + [finger[2] for finger in island]
+            for finger, after in zip(island, island[1:]):
+                assert finger[2] == after[0]
+            left = dummies in (True, "left")
+            right = dummies in (True, "right")
+            nets = [nets[0]] * left + nets + [nets[-1]] * right
+            xs, gxs = mos(cell, x, y, model, w, l, len(island), dummies, well=False)
+            columns += [(cx, net, y + w) for cx, net in zip(xs, nets)]
+            gates += [(gx, finger[1]) for gx, finger in zip(gxs, island)]
+            boxes.append((x, xs[-1] + CONTACT_SPACE / 2))
+            x = xs[-1] + CONTACT_SPACE / 2 + gap
+        rings = [(boxes[0][0], boxes[-1][1], body)] if isinstance(body, str) else \
+            [(x0, x1, net) for (x0, x1), net in zip(boxes, body)]
+        if isinstance(body, str):
+            implants(cell, model, boxes[0][0], y, boxes[-1][1], y + wmax, well=False)
+        top = y + wmax + 0.35 + 0.17
+        for x0, x1, net in rings:
+            ring(cell, x0 - 0.5, y - 0.9, x1 + 0.5, y + wmax + 0.35, kind)
+            corner = x0 - 0.5 - 0.085
+            via_stack(cell, corner, top - 0.085, "li", "met1")
+            columns.append((corner, net, top - 0.085))
+
+        # drains and sources up to the tracks above
+        nets = list(dict.fromkeys(net for _, net, _ in sorted(columns)))
+        level = {net: top + 0.6 + i * TRACK for i, net in enumerate(nets)}
+        for net in nets:
+            xs = [cx for cx, n, _ in columns if n == net]
+            self.track(net, level[net], max(xs) + 0.16)
+        for cx, net, start in columns:
+            rect(cell, "met1", cx - 0.115, start - 0.1, cx + 0.115, level[net])
+            via_stack(cell, cx, level[net], "met1", "met2")
+
+        # gates down to the tracks below
+        level = {net: y - 0.9 - 0.17 - 0.6 - i * TRACK for i, net in enumerate(gate_nets)}
+        for net in gate_nets:
+            self.track(net, level[net], max(gx for gx, n in gates if n == net) + 0.16)
+        for gx, net in gates:
+            rect(cell, "met1", gx - 0.115, level[net], gx + 0.115, y + GATE_CONTACT[0])
+            via_stack(cell, gx, level[net], "met1", "met2")
+        return top + 0.6 + (len(nets) - 1) * TRACK + 0.2
+
+    def resistors(self, bottom, groups, body):
+        """Poly strips at one pitch; groups of (first net, last net, segments, length)."""
+        cell = self.cell
+        heads = RES_HEAD + 0.28
+        down = list(dict.fromkeys(last for _, last, segments, _ in groups if segments % 2))
+        y = bottom + 0.2 + (len(down) - 1) * TRACK + 0.6 + 0.17 + 0.8 + heads
+        x = self.x + 0.635 + 0.8 + 0.17 + 1.0
+        ends = []
+        for first, last, segments, l in groups:
+            start, end = poly_resistor(cell, x, y, l, segments)
+            ends += [(start, first), (end, last)]
+            x += segments * 1.0
+        longest = max(group[3] for group in groups)
+        x0, x1 = self.x + 1.0, x - 1.0 + 0.635 + 0.8
+        ring(cell, x0 + 0.17, y - heads - 0.8, x1, y + longest + heads + 0.8, "p")
+        rect(cell, "psdm", x0 + 0.17, y - heads - 0.8, x1, y + longest + heads + 0.8)
+        top = y + longest + heads + 0.8 + 0.17
+        via_stack(cell, x0 + 0.085, top - 0.085, "li", "met1")
+        ends.append(((x0 + 0.085, top - 0.085), body))
+
+        upper = [(pos, net) for pos, net in ends if pos[1] > y]
+        lower = [(pos, net) for pos, net in ends if pos[1] < y]
+        nets = list(dict.fromkeys(net for _, net in sorted(upper)))
+        level = {net: top + 0.6 + i * TRACK for i, net in enumerate(nets)}
+        for (px, py), net in upper:
+            rect(cell, "met1", px - 0.125, py, px + 0.125, level[net])
+            via_stack(cell, px, level[net], "met1", "met2")
+        for net in nets:
+            self.track(net, level[net], max(p[0] for p, n in upper if n == net) + 0.16)
+        low = {net: bottom + 0.2 + (len(down) - 1 - i) * TRACK for i, net in enumerate(down)}
+        for (px, py), net in lower:
+            rect(cell, "met1", px - 0.125, low[net], px + 0.125, py)
+            via_stack(cell, px, low[net], "met1", "met2")
+        for net in down:
+            self.track(net, low[net], max(p[0] for p, n in lower if n == net) + 0.16)
+        return top + 0.6 + (len(nets) - 1) * TRACK + 0.2
+
+    def spine(self, net, low=None, high=None):
+        x = self.spines[net]
+        taps = self.taps[net] + [v for v in (low, high) if v is not None]
+        rect(self.cell, "met3", x - 0.25, min(taps) - 0.25, x + 0.25, max(taps) + 0.25)
+        for y in self.taps[net]:
+            via_stack(self.cell, x, y, "met2", "met3")
+        return x, max(taps)
+
+
 # cells
 
-CELLS = {}
+NETS = ["ib", "inp", "inn", "azp", "azn", "bias_p", "cascode_p", "cascode_n", "mirror",
+        "tail", "aux_p", "aux_n", "fold_p", "fold_n", "sink_p", "sink_n", "bias_n",
+        "bias_p_source", "cascode_p_source", "load_p", "load_n", "vdd", "out", "vss"]
+PORTS = ["vdd", "vss", "inp", "inn", "azp", "azn", "out", "ib"]
+
+
+def ota():
+    cell = gdstk.Cell("ota")
+    router = Router(cell, len(NETS) * SPINE + 2.0, NETS)
+    pfet, lvt, nfet = "pfet_01v8", "pfet_01v8_lvt", "nfet_01v8"
+
+    # output capacitor, ten units under one bottom plate
+    unit, pitch = 22.2, 23.4
+    x0 = router.x + 2.5
+    rect(cell, "met3", x0 - 0.2, -0.2, x0 + 4 * pitch + unit + 0.2, pitch + unit + 0.2)
+    rect(cell, "met3", x0 - 1.7, -0.2, x0, pitch + unit + 0.2)
+    for i in range(5):
+        for j in range(2):
+            mim(cell, x0 + i * pitch, j * pitch, unit, unit)
+    rect(cell, "met4", x0 + 0.2, unit / 2 - 1.0, x0 + 4 * pitch + unit - 0.2, unit / 2 + 1.0)
+    rect(cell, "met4", x0 + 0.2, pitch + unit / 2 - 1.0, x0 + 4 * pitch + unit - 0.2, pitch + unit / 2 + 1.0)
+    rect(cell, "met4", x0 + unit / 2 - 1.0, 0.2, x0 + unit / 2 + 1.0, pitch + unit - 0.2)
+    cap_top = pitch + unit + 0.2
+
+    # folding sinks in two rows, each row the other turned and swapped, around a lone middle finger
+    sinks = {"A": ("fold_p", "ib", "sink_p"), "B": ("fold_n", "ib", "sink_n")}
+    top = router.row(cap_top + 4.0, nfet, islands(2, 4, fingers("AABBAABBABABBAABBAA", sinks)), "vss")
+    top = router.row(top + 1.0, nfet, islands(2, 4, fingers("BBAABBAABABAABBAABB", sinks)), "vss")
+
+    # reference nfets on ib and the cascode diode
+    reference = [("ib", "ib", "bias_n"), ("bias_p", "ib", "bias_p_source"), ("cascode_p", "ib", "cascode_p_source")]
+    row = []
+    for drain, gate, source in reference:
+        row += islands(2, 4, [(source, gate, drain), (drain, gate, source)], dummies=False)
+    row[0][3], row[-1][3] = "left", "right"
+    row.append([0.42, 17, [("vss", "cascode_n", "cascode_n")], False])
+    top = router.row(top + 1.0, nfet, row, "vss")
+
+    # folding cascodes
+    cascodes = {"A": ("mirror", "cascode_n", "fold_p"), "B": ("out", "cascode_n", "fold_n")}
+    top = router.row(top + 1.0, nfet, islands(3, 3, fingers("AABBBBAA", cascodes)), "vss")
+
+    # degeneration resistors, the two sink resistors side by side in the middle
+    top = router.resistors(top + 1.0, [
+        ("bias_n", "vss", 10, 10.115), ("aux_p", "aux_n", 12, 10.36),
+        ("sink_p", "vss", 1, 10.72), ("sink_n", "vss", 1, 10.72),
+        ("bias_p_source", "vss", 10, 10.115), ("cascode_p_source", "vss", 10, 10.115)], "vss")
+
+    # tail and bias pfets on bias_p, the cascode_n source and the cascode_p diode
+    tails = {"A": ("tail", "bias_p", "vdd"), "B": ("aux_p", "bias_p", "vdd"), "C": ("aux_n", "bias_p", "vdd")}
+    row = islands(12, 4, [("bias_p", "bias_p", "vdd")] + fingers("AAAAAAAABBCC", tails), dummies=False)
+    row[0][3] = "left"
+    row += [[6, 4, [("vdd", "bias_p", "cascode_n")], False], [2, 3, [("cascode_p", "cascode_p", "vdd")], "right"]]
+    top = router.row(top + 1.5, pfet, row, "vdd")
+
+    # mirror load and its cascodes
+    loads = {"A": ("load_p", "mirror", "vdd"), "B": ("load_n", "mirror", "vdd")}
+    top = router.row(top + 1.0, pfet, islands(7.5, 1, fingers("AABBBBAA", loads)), "vdd")
+    cascodes = {"A": ("mirror", "cascode_p", "load_p"), "B": ("out", "cascode_p", "load_n")}
+    top = router.row(top + 1.0, pfet, islands(12.5, 1, fingers("AABBBBAA", cascodes)), "vdd")
+
+    # nulling pair, each half in its own well on its own source
+    nulling = {"A": ("fold_p", "azp", "aux_p"), "B": ("fold_n", "azn", "aux_n")}
+    row = islands(15, 0.5, fingers("ABBA", nulling))
+    top = router.row(top + 1.5, lvt, row, ["aux_p", "aux_n", "aux_p"], gap=3.5)
+
+    # main pair in its own well on tail, inside its tap ring
+    main = {"A": ("fold_p", "inp", "tail"), "B": ("fold_n", "inn", "tail")}
+    top = router.row(top + 1.5, lvt, islands(25, 1, fingers("AABBBBAAAABBBBAAAABBBBAA", main)), "tail")
+
+    # spines, the capacitor's plates and the ports
+    for net in NETS:
+        low = {"out": unit / 2, "vss": pitch + unit / 2}.get(net)
+        x, _ = router.spine(net, low=low, high=top + 1.0 if net in PORTS else None)
+        if net in PORTS:
+            label(cell, net, "met3", x, top + 1.0)
+        if net == "out":
+            via_stack(cell, x, low, "met3", "met4")
+            rect(cell, "met4", x - 0.25, low - 1.0, x0 + unit / 2, low + 1.0)
+        if net == "vss":
+            via_stack(cell, x, low, "met2", "met3")
+            via_stack(cell, x0 - 0.95, low, "met2", "met3")
+            rect(cell, "met2", x, low - 0.185, x0 - 0.95, low + 0.185)
+    return cell
+
+
+CELLS = {"ota": ota}
 
 
 def main():
