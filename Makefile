@@ -5,12 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
 CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
 
-.PHONY: all deps tables rtl sim pytest test crossings clean
+.PHONY: all deps tables rtl layout sim pytest test crossings clean
 
-all: tables rtl
+all: tables rtl layout
 
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+	@$(PYTHON) -c "import pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 	@for tool in ngspice iverilog vvp signoff; do \
 		command -v $$tool >/dev/null || { echo "$$tool is missing: it is part of the machine's EDA set, not of the project"; exit 1; }; \
 	done
@@ -24,7 +24,11 @@ build/rtl/channel_control.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
 
-sim: deps rtl
+# the drawn core; the GDS stays in build/
+layout: deps
+	$(PYTHON) layout/core.py --out build/layout
+
+sim: deps rtl layout
 	signoff sim signoff/channel.toml channel --corner tt
 
 pytest: deps
@@ -35,7 +39,7 @@ test: all pytest
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # outside CI: each block's shortest bench and the channel bench at the supply and temperature crossings
-crossings: deps rtl
+crossings: deps rtl layout
 	@mkdir -p build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
