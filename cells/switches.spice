@@ -9,13 +9,13 @@ Xwell m vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=87 $ p-w
 Xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40 $ deep n-well 12.5 um x 8 um
 
 * auto-zero switch
-XSan out ga h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, charge on h is input-referred through gm2/gm1
-XSap out gab h vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts when h sits above vdd - vth(n); its junction leakage into h cancels the nfet's
+XSan out ga h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its body effect at 1.62 V and 0 C puts Ron times Ch near the auto-zero loop's unity gain; wider moves it out, and Sr takes the same charge
+XSap out gab h vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts when h sits above vdd - vth(n); its junction leakage into h cancels the nfet's
 
 * aux reference switch, a copy of saux on the same gates
 * vr then takes the same charge and droops with the same junctions as h, so the aux pair sees both alike
-XSrn vref ga vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSan
-XSrp vref gab vr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSap
+XSrn vref ga vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSan
+XSrp vref gab vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSap
 
 * pedestal switch in its own isolated p-well tied to tap
 XSp tap gp vp tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its vp junction sets how fast cp relaxes towards tap
