@@ -2,9 +2,9 @@ PYTHON ?= python3
 RTL := rtl/channel_pkg.sv rtl/frame_sequencer.sv rtl/trim_search.sv rtl/channel_control.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables rtl sim pytest test clean
+.PHONY: all deps tables rtl layout sim pytest test clean
 
-all: tables rtl
+all: tables rtl layout
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -16,6 +16,9 @@ tables: deps
 	$(PYTHON) tables/device_tables.py --out build/tables
 
 rtl: build/rtl/channel_control.vvp
+
+layout: deps
+	$(PYTHON) layout/core.py
 
 build/rtl/channel_control.vvp: $(RTL)
 	@mkdir -p $(@D)

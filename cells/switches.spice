@@ -4,9 +4,6 @@
 XS1 out g1 m m sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vsb = 0, about 1.5 kohm at ss_cold keeps the reset doublet above 10 MHz
 XS2 m g2 pd m sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as S1; its pd diffusion sees only the offset to m
 XS3 m g3 vref m sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds m with vsb = 0, so it stays on with vref at 0.87 V and vdd at 1.62 V
-* the well area goes in as edge length, because the kit card scales its series resistance for m^2 while the area is in um^2
-Xwell m vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=87 $ p-well 10 um x 6 um, 32 um of edge plus 0.92 um for each um^2
-Xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40 $ deep n-well 12.5 um x 8 um
 
 * auto-zero switch
 XSan out ga h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, charge on h is input-referred through gm2/gm1
@@ -19,8 +16,6 @@ XSrp vref gab vr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * pedestal switch in its own isolated p-well tied to tap
 XSp tap gp vp tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its vp junction sets how fast cp relaxes towards tap
-Xwell_p tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=20 $ p-well 3 um x 3 um, 12 um of edge plus 0.92 um for each um^2
-Xdeep_p vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20 $ deep n-well 5 um x 5 um
 
 * s2 drive, hold or rst
 XN2a n2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, gates only
@@ -67,7 +62,7 @@ XNt2 gp trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XPt2 gp trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 
 * feedback capacitor
-XCf out pd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.00 pF at 2 fF/um2, bottom plate on out
+XCf pd out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.00 pF at 2 fF/um2, top plate on pd and bottom plate on out
 
 * held nodes
 XCh1 h vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 6 pF keeps the droop of h under 0.5 % of slope
@@ -86,14 +81,4 @@ XCp1 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 4 pF, so its junction rel
 XCp2 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCp3 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCp4 vp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* wire estimates
-Cwire_m m vss 4f
-Cwire_g1 g1 vss 2f
-Cwire_g2 g2 vss 2f
-Cwire_g3 g3 vss 2f
-Cwire_ga ga vss 2f
-Cwire_gab gab vss 2f
-Cwire_gp gp vss 1f
-Cwire_trackb trackb vss 1f
 .ends switches

@@ -233,9 +233,239 @@ def poly_resistor(cell, x, y, l, segments, pitch=1.0):
     return first, last
 
 
+# isolated p-wells
+
+LAYERS["dnwell"] = (64, 18)
+
+WELL_GAP = 0.45      # p-tap ring to the n-well ring around it
+WELL_INSIDE = 1.03   # n-well ring inside the deep n-well's edge
+WELL_OUTSIDE = 0.4   # and outside it
+
+
+def gate_pad(cell, x, y):
+    """Poly landing under the gate contact that mos() puts below a row at y, as licon.8 and 8a ask."""
+    low, high = y + GATE_CONTACT[0], y + GATE_CONTACT[1]
+    rect(cell, "poly", x - 0.135, low - 0.08, x + 0.135, high + 0.08)
+
+
+def frame(cell, layer, x0, y0, x1, y1, width):
+    """Hollow rectangle of the given width, its outer edge the box."""
+    rect(cell, layer, x0, y0, x1, y0 + width)
+    rect(cell, layer, x0, y1 - width, x1, y1)
+    rect(cell, layer, x0, y0 + width, x0 + width, y1 - width)
+    rect(cell, layer, x1 - width, y0 + width, x1, y1 - width)
+
+
+def tap_frame(cell, x0, y0, x1, y1, implant):
+    """Tap ring of 0.17 um with licons and li, its outer edge the box, with no well."""
+    sides = [(x0, y0, x1, y0 + 0.17), (x0, y1 - 0.17, x1, y1),
+             (x0, y0 + 0.17, x0 + 0.17, y1 - 0.17), (x1 - 0.17, y0 + 0.17, x1, y1 - 0.17)]
+    for left, bottom, right, top in sides:
+        rect(cell, "tap", left, bottom, right, top)
+        rect(cell, "li", left, bottom, right, top)
+    for left, bottom, right, top in sides[:2]:
+        cuts(cell, "licon", left + 0.34, bottom, right - 0.34, top, 0.17, 0.17)
+    for left, bottom, right, top in sides[2:]:
+        cuts(cell, "licon", left, bottom + 0.17, right, top - 0.17, 0.17, 0.17)
+    frame(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, 0.42)
+
+
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def isolated_well(cell, x0, y0, x1, y1):
+    """Isolated p-well over the box with its p-tap ring, in a deep n-well edged by an n-well ring.
+
+    The n-taps run along the middle of the n-well ring. Returns the boxes of the p-tap ring,
+    of the n-tap ring, of the deep n-well and of the n-well's outer edge.
+    """
+    inner = ring(cell, x0, y0, x1, y1, "p")
+    deep = grow(inner, WELL_GAP + WELL_INSIDE)
+    outer = grow(deep, WELL_OUTSIDE)
+    rect(cell, "dnwell", *deep)
+    frame(cell, "nwell", *outer, WELL_INSIDE + WELL_OUTSIDE)
+    taps = grow(deep, (WELL_OUTSIDE - WELL_INSIDE) / 2 + 0.085)
+    tap_frame(cell, *taps, "nsdm")
+    return inner, taps, deep, outer
+
+
 # cells
 
 CELLS = {}
+
+
+# switches
+
+NFET, PFET = "nfet_01v8", "pfet_01v8"
+
+# model, width, diffusion nets from left to right, gate nets
+# s1, s2 and s3 are parallel fingers of 0.5 um: at 1 or 2 um, the contact row that mos() draws comes
+# 0.135 or 0.125 um from its gate pad, under the 0.14 um that met1 needs
+T_SWITCH = [
+    (NFET, 0.5, ["out", "m"], ["g1"]), (NFET, 0.5, ["m", "out"], ["g1"]),
+    (NFET, 0.5, ["out", "m"], ["g1"]), (NFET, 0.5, ["m", "out"], ["g1"]),
+    (NFET, 0.5, ["pd", "m"], ["g2"]), (NFET, 0.5, ["m", "pd"], ["g2"]),
+    (NFET, 0.5, ["pd", "m"], ["g2"]), (NFET, 0.5, ["m", "pd"], ["g2"]),
+    (NFET, 0.5, ["m", "vref"], ["g3"]), (NFET, 0.5, ["vref", "m"], ["g3"]),
+]
+PEDESTAL_SWITCH = [(NFET, 0.42, ["tap", "vp"], ["gp"])]
+NFETS = [
+    (NFET, 0.42, ["out", "h"], ["ga"]), (NFET, 0.42, ["vref", "vr"], ["ga"]),
+    (NFET, 0.42, ["vss", "n2"], ["hold"]), (NFET, 0.42, ["vss", "n2"], ["rst"]),
+    (NFET, 0.42, ["vss", "g2"], ["n2"]), (NFET, 0.42, ["vss", "rb"], ["rst"]),
+    (NFET, 0.42, ["vss", "x1"], ["rb"]), (NFET, 0.42, ["vss", "x1"], ["g3"]),
+    (NFET, 0.42, ["vss", "y1"], ["rst"]), (NFET, 0.42, ["vss", "y1"], ["g1"]),
+    (NFET, 0.42, ["vss", "x2"], ["x1"]), (NFET, 0.42, ["vss", "g1"], ["x2"]),
+    (NFET, 0.42, ["vss", "y2"], ["y1"]), (NFET, 0.42, ["vss", "g3"], ["y2"]),
+    (NFET, 0.42, ["vss", "gab"], ["az"]), (NFET, 0.42, ["vss", "ga"], ["gab"]),
+    (NFET, 0.42, ["vss", "trackb"], ["track"]), (NFET, 0.42, ["vss", "gp"], ["trackb"]),
+]
+PFETS = [
+    (PFET, 0.42, ["out", "h"], ["gab"]), (PFET, 0.42, ["vref", "vr"], ["gab"]),
+    (PFET, 0.84, ["vdd", "p2"], ["hold"]), (PFET, 0.84, ["p2", "n2"], ["rst"]),
+    (PFET, 0.84, ["vdd", "g2"], ["n2"]), (PFET, 0.84, ["vdd", "rb"], ["rst"]),
+    (PFET, 0.84, ["vdd", "px1"], ["rb"]), (PFET, 0.84, ["px1", "x1"], ["g3"]),
+    (PFET, 0.84, ["vdd", "py1"], ["rst"]), (PFET, 0.84, ["py1", "y1"], ["g1"]),
+    (PFET, 0.84, ["vdd", "x2"], ["x1"]), (PFET, 0.84, ["vdd", "g1"], ["x2"]),
+    (PFET, 0.84, ["vdd", "y2"], ["y1"]), (PFET, 0.84, ["vdd", "g3"], ["y2"]),
+    (PFET, 0.84, ["vdd", "gab"], ["az"]), (PFET, 0.84, ["vdd", "ga"], ["gab"]),
+    (PFET, 0.84, ["vdd", "trackb"], ["track"]), (PFET, 0.84, ["vdd", "gp"], ["trackb"]),
+]
+
+# met2 tracks above the transistors (diffusions, taps, capacitor plates) and below them (gates)
+UPPER = ["n2", "p2", "g2", "rb", "x1", "px1", "y1", "py1", "x2", "g1", "y2", "g3", "gab", "ga", "trackb", "gp",
+         "out", "vss", "vdd", "tap", "vref", "vp", "h", "vr", "m", "pd"]
+LOWER = ["g1", "g2", "g3", "ga", "gab", "gp", "n2", "rb", "x1", "x2", "y1", "y2", "trackb", "hold", "rst", "az", "track"]
+TRACK_PITCH = 0.6
+DEVICE_GAP = 0.7     # diffusion to diffusion, for the implants' 0.38 um spacing
+
+MIM_SIDE = 22.2
+MIM_PITCH = MIM_SIDE + 2.0
+
+
+def switches():
+    cell = gdstk.Cell("switches")
+    tracks = {"upper": {net: 6.5 + TRACK_PITCH * i for i, net in enumerate(UPPER)},
+              "lower": {net: -5.0 - TRACK_PITCH * i for i, net in enumerate(LOWER)}}
+    pins = {"upper": {}, "lower": {}}
+    upper, lower = tracks["upper"], tracks["lower"]
+    left = 16.0
+
+    def connect(x, y, net, side):
+        track = tracks[side][net]
+        rect(cell, "met1", x - 0.1, y, x + 0.1, track)
+        via_stack(cell, x, track, "met1", "met2")
+        pins[side].setdefault(net, []).append(x)
+
+    def row(x, devices):
+        for model, w, nets, gates in devices:
+            columns, gate_xs = mos(cell, x, 0, model, w, 0.15, len(gates))
+            for column, net in zip(columns, nets):
+                connect(column, w / 2, net, "upper")
+            for gate, net in zip(gate_xs, gates):
+                gate_pad(cell, gate, 0)
+                connect(gate, GATE_CONTACT[0], net, "lower")
+            x = columns[-1] + CONTACT_SPACE / 2 + DEVICE_GAP
+        return x - DEVICE_GAP
+
+    def tie(x, y, net):
+        via_stack(cell, x, y, "li", "met1")
+        connect(x, y, net, "upper")
+
+    # switches in isolated p-wells, each in a guard ring of its own
+    margin = 0.6
+    guard_margin = 0.17 + WELL_GAP + WELL_INSIDE + WELL_OUTSIDE + 0.5 + 0.17
+    edge = left + MIM_PITCH + 20
+    for devices, well in ((T_SWITCH, "m"), (PEDESTAL_SWITCH, "tap")):
+        x = edge + 4.5 + guard_margin + margin
+        right = row(x, devices)
+        box = (x - margin, -1.2, right + margin, 2.7)
+        taps, n_taps, deep, outer = isolated_well(cell, *box)
+        guard = substrate_ring(cell, *grow(outer, 0.5))
+        tie(box[0] + 0.15, taps[3] - 0.085, well)
+        tie(box[0] - 0.9, n_taps[3] - 0.085, "vdd")
+        tie(box[0] - 1.75, guard[3] - 0.085, "vss")
+        edge = guard[2]
+
+    # gate drivers and the auto-zero switches
+    x = edge + 1.0 + 0.17 + margin
+    right = row(x, NFETS)
+    box = (x - margin, -1.2, right + margin, 2.7)
+    guard = substrate_ring(cell, *box)
+    tie(box[0] + 0.15, guard[3] - 0.085, "vss")
+    x = guard[2] + 1.0 + 0.35 + margin
+    right = row(x, PFETS)
+    box = (x - margin, -1.2, right + margin, 2.7)
+    guard = well_ring(cell, *box)
+    tie(box[0] + 0.15, guard[3] - 0.085, "vdd")
+
+    # nets that reach both tracks
+    x = guard[2] + 1.5
+    for net in LOWER:
+        if net in upper:
+            rect(cell, "met1", x - 0.1, lower[net], x + 0.1, upper[net])
+            via_stack(cell, x, lower[net], "met1", "met2")
+            via_stack(cell, x, upper[net], "met1", "met2")
+            pins["upper"][net].append(x)
+            pins["lower"][net].append(x)
+            x += TRACK_PITCH
+
+    # capacitors: cf at the lower left, cp beside it, ch and cr in the rows above
+    bottom = max(upper.values()) + 5.0
+
+    def unit(column, line):
+        return left + column * MIM_PITCH, bottom + line * MIM_PITCH
+
+    for line, columns in ((0, range(5)), (1, range(6)), (2, range(6))):
+        for column in columns:
+            mim(cell, *unit(column, line), MIM_SIDE, MIM_SIDE)
+    for line, first, last in ((0, 1, 4), (1, 0, 5), (2, 0, 5)):
+        x0, y0 = unit(first, line)
+        x1, _ = unit(last, line)
+        rect(cell, "met4", x0 + 0.2, y0 + 8, x1 + MIM_SIDE - 0.2, y0 + 14)
+    x0, y0 = unit(0, 1)
+    x1, y1 = unit(5, 2)
+    rect(cell, "met3", x0 - 0.2, y0 - 0.2, x1 + MIM_SIDE + 0.2, y1 + MIM_SIDE + 0.2)
+    x0, y0 = unit(1, 0)
+    x1, _ = unit(4, 0)
+    rect(cell, "met3", x0 - 0.2, y0 - 0.2, x1 + MIM_SIDE + 0.2, y0 + MIM_PITCH)
+
+    # plates down to the tracks
+    drop = bottom - 3.0
+
+    def plate(x, net, metal):
+        via_stack(cell, x, drop, "met1", metal)
+        connect(x, drop, net, "upper")
+
+    rect(cell, "met4", left + 5, drop - 0.3, left + 7, bottom + 0.5)
+    plate(left + 6, "pd", "met4")
+    rect(cell, "met3", left + 15, drop - 0.3, left + 17, bottom)
+    plate(left + 16, "out", "met3")
+    rect(cell, "met4", left + MIM_PITCH + 5, drop - 0.3, left + MIM_PITCH + 7, bottom + 0.5)
+    plate(left + MIM_PITCH + 6, "vp", "met4")
+    rect(cell, "met3", left + MIM_PITCH + 15, drop - 0.3, left + MIM_PITCH + 17, bottom)
+    plate(left + MIM_PITCH + 16, "vss", "met3")
+    for net, line, x in (("h", 1, left - 3), ("vr", 2, left - 5)):
+        y = unit(0, line)[1]
+        rect(cell, "met4", x - 0.5, y + 8, left + 0.5, y + 14)
+        rect(cell, "met4", x - 0.5, drop - 0.3, x + 0.5, y + 14)
+        plate(x, net, "met4")
+
+    # tracks and port labels
+    ports = {"vdd", "vss", "out", "pd", "h", "vr", "vref", "tap", "vp", "az", "hold", "rst", "track"}
+    lowest = min(min(xs) for xs in pins["lower"].values())
+    for side, start in (("upper", left - 7), ("lower", lowest - 1.5)):
+        for net, xs in pins[side].items():
+            y = tracks[side][net]
+            low = min(xs + [start]) if net in ports else min(xs)
+            rect(cell, "met2", low, y - 0.1, max(xs), y + 0.1)
+            if net in ports:
+                label(cell, net, "met2", start, y, 0.4)
+    return cell
+
+
+CELLS["switches"] = switches
 
 
 def main():
