@@ -19,11 +19,14 @@ iphoto pd 0 pwl(0 0 615u 0 616u 50p 10.515m 50p 10.516m 2p)
 xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
 cload out 0 10p
 
-* copy of the feedback capacitor, for 1/C at this corner
-xcopy copy 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-vcopy copy 0 pwl(0 0 40m 4)
+* second switches cell in integrate, for 1/C between out and pd as drawn: its out ramps at 15 V/s against a held pd
+xcopy copy_vdd 0 copy_out copy_pd copy_ref copy_ref copy_ref copy_ref copy_ref 0 0 0 0 switches
+vcopy_vdd copy_vdd 0 {vdd}
+vcopy copy_out 0 pwl(0 0.7 40m 1.3)
+vcopy_pd copy_pd 0 0.7
+vcopy_ref copy_ref 0 0.7
 
-.save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy)
+.save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy_pd)
 .save v(xdut.xcore.xswitches.g1) v(xdut.xcore.xswitches.g3)
 
 .control
@@ -38,8 +41,8 @@ meas tran out_stop find v(out) at=$&window_stop
 let gain_vps = (out_stop - out_start) / 20m
 
 let late = reset_end + 2m
-meas tran copy_current avg i(vcopy) from=$&late to=32m
-let feedback_farad = abs(copy_current) / 100
+meas tran copy_current avg i(vcopy_pd) from=$&late to=32m
+let feedback_farad = abs(copy_current) / 15
 let slope_error_pct = 100 * (gain_vps * feedback_farad / 2p - 1)
 
 let offset = v(pd) - v(xdut.vref)

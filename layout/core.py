@@ -242,6 +242,20 @@ WELL_INSIDE = 1.03   # n-well ring inside the deep n-well's edge
 WELL_OUTSIDE = 0.4   # and outside it
 
 
+def mim_strapped(cell, x, y, w, l, strap=1.0):
+    """Unit like mim(), with its top plate reached by one met4 strap down the middle; returns the strap's x.
+
+    Magic counts met4 over met3 inside the capm area as wiring beside the device (84 aF/um2), which
+    on a full top plate adds about 4 % to the unit.
+    """
+    rect(cell, "met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    rect(cell, "capm", x, y, x + w, y + l)
+    middle = x + w / 2
+    cuts(cell, "via3", middle - 0.1, y + 0.4, middle + 0.1, y + l - 0.4, 0.2, 0.8)
+    rect(cell, "met4", middle - strap / 2, y + 0.2, middle + strap / 2, y + l - 0.2)
+    return middle
+
+
 def gate_pad(cell, x, y):
     """Poly landing under the gate contact that mos() puts below a row at y, as licon.8 and 8a ask."""
     low, high = y + GATE_CONTACT[0], y + GATE_CONTACT[1]
@@ -417,7 +431,8 @@ def switches():
     def unit(column, line):
         return left + column * MIM_PITCH, bottom + line * MIM_PITCH
 
-    for line, columns in ((0, range(5)), (1, range(6)), (2, range(6))):
+    feedback = mim_strapped(cell, *unit(0, 0), MIM_SIDE, MIM_SIDE)
+    for line, columns in ((0, range(1, 5)), (1, range(6)), (2, range(6))):
         for column in columns:
             mim(cell, *unit(column, line), MIM_SIDE, MIM_SIDE)
     for line, first, last in ((0, 1, 4), (1, 0, 5), (2, 0, 5)):
@@ -438,8 +453,8 @@ def switches():
         via_stack(cell, x, drop, "met1", metal)
         connect(x, drop, net, "upper")
 
-    rect(cell, "met4", left + 5, drop - 0.3, left + 7, bottom + 0.5)
-    plate(left + 6, "pd", "met4")
+    rect(cell, "met4", feedback - 0.5, drop - 0.3, feedback + 0.5, bottom + 0.5)
+    plate(feedback, "pd", "met4")
     rect(cell, "met3", left + 15, drop - 0.3, left + 17, bottom)
     plate(left + 16, "out", "met3")
     rect(cell, "met4", left + MIM_PITCH + 5, drop - 0.3, left + MIM_PITCH + 7, bottom + 0.5)
