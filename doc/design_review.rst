@@ -36,7 +36,8 @@ First review
      - Fails a row
      - S1 and S2 sit in an isolated p-well tied to the held middle node, so the ``pd`` diffusion sees only the
        offset.
-     - ``leakage`` at every corner; planted fault ``well_to_vss``
+     - ``leakage`` at every corner on the extracted cell; planted faults ``well_to_vss`` (schematic, caught by LVS)
+       and ``switch_well_no_deep_nwell`` (layout, caught by LVS and ``leakage``)
    * - R4
      - cap_mim_m3_1 alone gives 2.28 V/s at ff_hot, which left no room under a 2.3 V/s ceiling.
      - Fails a row

@@ -44,7 +44,7 @@ held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` wit
 Every figure below is from `signoff run signoff/channel.toml` on the schematic netlists of these sources: kit
 devices with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high)
 and ff_hot (1.98 V, 70 C, passives low). Mismatch rows ran 30 samples (auto-zero offset, held `vref`) and 10
-samples (trim) at tt. No layout has been drawn, so no figure is extracted, and the model is not built.
+samples (trim) at tt. These runs predate the drawn `switches` cell, and the model is not built.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -80,9 +80,34 @@ The same 30 samples run at ss_cold and ff_hot with `signoff sim signoff/channel.
 an auto-zero offset of 1.87 and 0.27 mV at 3 sigma and a held `vref` within 0.009 and 0.007 mV. These runs are
 outside CI.
 
+### Drawn switches
+
+`layout/core.py` draws `switches` (`python3 layout/core.py` writes `build/layout/switches.gds`). `signoff run
+signoff/core.toml --only drc,lvs,pex,spec` finds no DRC violation in Magic or KLayout, an LVS match (57 devices, 13
+ports) and 1235 fF of extracted wiring, and the leakage row on the extracted cell gives 0.045 fA at tt, 0.003 fA at
+ss_cold and 4.19 fA at ff_hot. `signoff/channel.toml` now simulates the extracted `switches`. Single runs at tt
+(`signoff sim signoff/channel.toml BENCH --corner tt`, with `--samples 0` for `offset` and `--schematic` for the
+first column) gave the figures below. The channel bench takes 1/C from a second `switches` cell whose `out` ramps
+against a held `pd`, so the slope is judged against Cf as drawn (1.005 pF, against 0.999 pF on the schematic).
+
+| Figure at tt | Schematic, no wire estimates | Extracted `switches` |
+|---|---|---|
+| Reset-switch leakage (fA) | 0.035 | 0.045 |
+| Offset after auto-zero, no mismatch (mV) | 0.031 | 0.028 |
+| Integration gain at 2 pA (V/s) | 1.982 | 1.970 |
+| Slope against 1/C of Cf (%) | -1.02 | -1.02 |
+| Offset after trim (mV) | -0.145 | -0.150 |
+| Supply current (uA) | 35.3 | 35.3 |
+| S1 and S3 overlap (ns) | 661 | 1080 |
+
+The overlap falls while the supply ramps through about 0.3 to 0.55 V, before `vref` starts. The gates of the
+break-before-make chain then all sit near half the supply, and the bench counts a switch as conducting above
+`vref` + 0.2 V. The schematic met the row (0 ns) only while it carried 2 fF wire estimates on the gate nodes,
+which a drawn cell may not keep.
+
 Every row that is missed stands in `signoff/pending` with its figures, together with the parts that are not built
-yet: the Python model, the drawn core, the logic testbench and flow, the datasheet, and the layout, model and
-logic faults.
+yet: the Python model, the `ota` layout and the top cell `core`, the logic testbench and flow, the datasheet, and
+the model and logic faults.
 
 ## Commands
 
