@@ -28,11 +28,13 @@ def test_probed_channel_is_the_channel_with_the_probed_core():
     assert probed == expected
 
 
-def test_feedback_capacitor_copy_in_the_channel_bench_matches_cf():
-    cf = next(line for line in elements(ROOT / "cells" / "switches.spice", "switches") if line.startswith("xcf "))
+def test_feedback_capacitor_copy_in_the_channel_bench_is_a_switches_cell_in_integrate():
     bench = (ROOT / "benches" / "channel.sp").read_text().lower()
-    copy = re.search(r"(?m)^xcopy copy 0 (\S+ w=\S+ l=\S+)", bench)[1]
-    assert cf.endswith(copy)
+    nodes = re.search(r"(?m)^xcopy (.*)$", bench)[1].split()
+    assert nodes[-1] == "switches" and len(nodes) == 14
+    assert nodes[2:4] == ["copy_out", "copy_pd"]
+    assert nodes[9:13] == ["0", "0", "0", "0"]
+    assert re.search(r"(?m)^vcopy copy_out 0 pwl", bench) and re.search(r"(?m)^vcopy_pd copy_pd 0 ", bench)
 
 
 def test_junction_probes_in_the_noise_bench_match_the_diffusions_on_pd_and_vp():
