@@ -5,6 +5,10 @@ phase margin of the three loops around the OTA output, by double injection at th
 Xbias vdd vss vref ib_ota ib_fol ib_dac bias
 Xota vdd vss vp pd vr h ota_out ib_ota ota
 Xswitches vdd vss integ pd h vr vref tap vp az hold rst track switches
+Xwell Xswitches.m vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
+Xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=130.3 perim=50.6
+Xwell_p tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=31.6
+Xdeep_p vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=37.7 perim=24.9
 Xdac vdd vss vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
 Xcomparator vdd vss integ h cmp_clk q comparator
 Xfollower vdd vss integ out ib_fol follower

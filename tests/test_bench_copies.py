@@ -24,9 +24,13 @@ def test_opened_channel_is_the_channel_with_its_ota_output_apart():
     assert opened == sorted(renamed + channel)
 
 
-def test_channel_bench_takes_its_capacitance_from_a_switches_cell():
+def test_feedback_capacitor_copy_in_the_channel_bench_is_a_switches_cell_in_integrate():
     bench = (ROOT / "benches" / "channel.sp").read_text().lower()
-    assert re.search(r"(?m)^xcopy( \S+){13} switches$", bench)
+    nodes = re.search(r"(?m)^xcopy (.*)$", bench)[1].split()
+    assert nodes[-1] == "switches" and len(nodes) == 14
+    assert nodes[2:4] == ["copy_out", "copy_pd"]
+    assert nodes[9:13] == ["0", "0", "0", "0"]
+    assert re.search(r"(?m)^vcopy_out copy_out 0 pwl", bench) and re.search(r"(?m)^vcopy_pd copy_pd 0 ", bench)
 
 
 def test_junction_probes_in_the_noise_bench_match_the_diffusions_on_pd_and_vp():
