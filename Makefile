@@ -41,7 +41,7 @@ test: all pytest
 # outside CI: each block's shortest bench and the channel bench at the supply and temperature crossings
 crossings: deps rtl layout
 	@mkdir -p build
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	$(PYTHON) benches/crossings_table.py build/crossings.log --crossings benches/crossings.toml \
 		--command "make crossings" > doc/crossings.rst; exit $$status
