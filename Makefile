@@ -11,7 +11,7 @@ all: tables rtl layout
 
 deps:
 	@$(PYTHON) -c "import pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
-	@for tool in ngspice iverilog vvp signoff; do \
+	@for tool in ngspice iverilog vvp magic netgen klayout signoff; do \
 		command -v $$tool >/dev/null || { echo "$$tool is missing: it is part of the machine's EDA set, not of the project"; exit 1; }; \
 	done
 
