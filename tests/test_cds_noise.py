@@ -50,13 +50,14 @@ def test_blocks_are_listed_from_device_totals_only():
     assert values["term_ota_uv"] == pytest.approx(0.6 * values["noise_amplifier_uv"], rel=1e-3)
     assert values["term_follower_uv"] == pytest.approx(0.8 * values["noise_amplifier_uv"], rel=1e-3)
     assert values["term_bias_uv"] == pytest.approx(0.5 * values["noise_amplifier_uv"], rel=1e-3)
-    assert values["term_switches_uv"] == pytest.approx(0.2 * values["noise_amplifier_uv"], rel=1e-3)
+    assert values["term_core_uv"] == pytest.approx(0.2 * values["noise_amplifier_uv"], rel=1e-3)
 
 
 def test_block_names():
     assert cds_noise.block_of("onoise.m.xdut.xcore.xswitches.xs2.msky130_fd_pr__nfet_01v8", "xdut") == "switches"
     assert cds_noise.block_of("onoise_r.xdut.xdac.xr3.rsky130_fd_pr__res_generic_po", "xdut") == "dac"
     assert cds_noise.block_of("onoise_d.xdut.xfollower.xdpw.dsky130_fd_pr__model__parasitic__diode_pw2dn", "xdut") == "follower"
+    assert cds_noise.block_of("onoise_d.xdut.xcore.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn", "xdut") == "core"
     assert cds_noise.block_of("onoise_q.xdut.xbias.xlq.qsky130_fd_pr__pnp_05v5_w3p40l3p40", "xdut") == "bias"
     assert cds_noise.block_of("onoise.m.xother.xbias.xp1.msky130_fd_pr__pfet_01v8", "xdut") == "other"
 

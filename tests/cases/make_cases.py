@@ -58,7 +58,7 @@ def main():
     ota = "onoise.m.xdut.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt"
     follower = "onoise.m.xdut.xfollower.xm1.msky130_fd_pr__nfet_01v8_lvt"
     resistor = "onoise_r.xdut.xbias.xrb1.rbody"
-    diode = "onoise_d.xdut.xcore.xswitches.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn"
+    diode = "onoise_d.xdut.xcore.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn"
     bipolar = "onoise_q.xdut.xbias.xlq.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
     write_raw("white_noise.raw", {"frequency": grid, "inoise_spectrum": current, "onoise_spectrum": [100e-9] * len(grid),
                                   ota: [60e-9] * len(grid), ota + ".1overf": [50e-9] * len(grid),
@@ -68,7 +68,7 @@ def main():
                                   bipolar: [30e-9] * len(grid), bipolar + "_ic": [25e-9] * len(grid),
                                   bipolar + "_ib": [16e-9] * len(grid)},
               "100 nV/sqrt(Hz) from 1 mHz to 1 MHz, of which 60 from the ota, 80 from the follower, 40 from a bias "
-              "resistor, 30 from a bias pnp and 20 from a switch well diode")
+              "resistor, 30 from a bias pnp and 20 from a switch well diode in the core")
 
     write_binary_raw("white_noise_binary.raw", {"frequency": grid, "inoise_spectrum": current,
                                                 "onoise_spectrum": [100e-9] * len(grid)},
