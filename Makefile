@@ -44,7 +44,7 @@ crossings: deps rtl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	$(PYTHON) benches/crossings_table.py build/crossings.log --crossings benches/crossings.toml \
-		--command "make crossings" > doc/crossings.rst; exit $$status
+		--values build/signoff/crossings/spec/values.csv --command "make crossings" > doc/crossings.rst; exit $$status
 
 clean:
 	rm -rf build

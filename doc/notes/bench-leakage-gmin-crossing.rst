@@ -1,0 +1,18 @@
+Leakage bench at gmin 1e-16 S on the extracted switches
+=======================================================
+
+``make crossings`` runs the leakage testbench (``benches/leakage.sp``) at ss, 1.98 V and 0 C on the extracted
+``switches``. The two operating points at the project's gmin of 1e-15 S converge and give 0.0035 fA, but the two
+at 1e-16 S fail Newton, gmin stepping and source stepping, and ngspice's transient fallback returns a solution
+that misses Kirchhoff's current law by tens of microvolts (``py1`` settles 63 uV above ``vdd``). That solution
+reads 2.19 nA into ``pd``, so the row ``leakage_gmin`` shows a change of 2.2e9 %. The schematic met the row at the
+same crossing (3.5 %), and the extracted cell meets it at every other corner and crossing.
+
+The node that moves most between the converged and the fallback solutions is ``px1``, between two series pfets
+that are both off, whose level is set by currents of attoamperes at 0 C. Four changes to the solver were tried on
+a copy of the run deck, and none converged at 1e-16 S: ``abstol`` raised to 1e-19 A, ``vntol`` raised to 1e-8 V,
+``itl1`` raised to 1000, and ``gminsteps`` or ``srcsteps`` of 100. The leakage row itself (4.19 fA at most over the
+crossings) is unaffected, since it is taken at 1e-15 S where the solution converges.
+
+The case stays listed in ``signoff/pending`` under ``crossings_leakage_gmin`` with its figure. It is outside CI,
+because the crossings are.
