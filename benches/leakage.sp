@@ -17,7 +17,8 @@ xdut vdd 0 out pd h vr vref tap vp az hold rst track switches
 * pd sits within the trimmed offset of vref, so both signs of 0.5 mV are taken, and then both again with gmin a decade lower
 * abstol and vntol are tightened because the default 1 pA tolerance is a thousand times the currents measured here
 .control
-option abstol=1e-20 vntol=1e-9
+* klu, because the default sparse solver fails every operating point at gmin 1e-16 S on the extracted cell
+option abstol=1e-20 vntol=1e-9 klu
 op
 let current = abs(i(vpd))
 set plus = "$&current"

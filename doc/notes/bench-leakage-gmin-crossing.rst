@@ -14,5 +14,9 @@ a copy of the run deck, and none converged at 1e-16 S: ``abstol`` raised to 1e-1
 ``itl1`` raised to 1000, and ``gminsteps`` or ``srcsteps`` of 100. The leakage row itself (4.19 fA at most over the
 crossings) is unaffected, since it is taken at 1e-15 S where the solution converges.
 
-The case stays listed in ``signoff/pending`` under ``crossings_leakage_gmin`` with its figure. It is outside CI,
-because the crossings are.
+The same failure then appeared at tt in ``signoff run signoff/channel.toml`` (8.8e8 %). With ``option klu`` the
+sparse solver is replaced by KLU, and every operating point of the deck converges at 1e-16 S: the row reads 0 %
+at tt, 5.2 % at ss_cold and 0.02 % at ff_hot (``signoff sim signoff/channel.toml leakage --corner
+tt,ss_cold,ff_hot``) and 5.2 % at ss, 1.98 V, 0 C (``signoff sim benches/crossings.toml leakage --corner
+ss_1v98_0c``). The leakage figures are the same under either solver where both converge. KLU is kept out of the
+noise deck, where it breaks ``.noise``.
