@@ -8,7 +8,8 @@ off the input, and a 5-bit pedestal DAC, set at start-up by a successive search 
 decisions with the transistors in the loop, cancels what auto-zero leaves. The pedestal `vp` and the aux pair's
 reference `vr` are sampled onto capacitors before the reset and held through the frame, so the noise of the
 reference and of the ladder is frozen and the double sampling removes it. A buffer drives `vref`, so the charge
-that the switches push into it does not move it while `vp` is held.
+that the switches push into it does not move it while `vp` is held. The OTA and the switches, with their
+capacitors, are drawn, and every channel bench simulates them from their extracted netlists.
 
 ```
              +----------------- Cf 1 pF ------------------+
@@ -26,95 +27,119 @@ that the switches push into it does not move it while `vp` is held.
 |---|---|
 | `ota` | folded cascode, pfet_01v8_lvt main pair, source-degenerated auxiliary nulling pair, Cc (10 pF) |
 | `switches` | T-switch S1, S2 and S3 in an isolated p-well tied to the middle node; Saux and Sr on `az`; Sp on `track` in an isolated p-well tied to `tap`; Cf, Ch (6 pF), Cr (6 pF) and Cp (4 pF); gate drivers, with break-before-make for S1 and S3 |
-| `core` | `ota` and `switches` with the wires between them |
+| `core` | `ota` and `switches` with the wires between them and the junctions of the switches' wells |
 | `follower` | nfet_01v8_lvt source follower in an isolated p-well, bulk tied to source |
-| `bias` | self-biased beta multiplier with start-up, `vref` with its filter and a unity-gain buffer, 1 uA references |
+| `bias` | self-biased beta multiplier with start-up, `vref` with its filter and a unity-gain buffer, 1 uA references, and the ladder current from the beta multiplier's resistor drop and a PNP's base-emitter voltage over generic poly |
 | `trim_dac` | 64-segment poly ladder centred on `vref`, tree multiplexer on the odd taps, centre tap while `az` is high |
 | `comparator` | StrongARM latch with an SR latch |
 | `channel` | the analog top level |
 | `rtl/channel_control` | frame sequencer and trim search, SystemVerilog |
+| `layout/core.py` | gdstk script that draws `ota`, `switches` and the top cell `core` into `build/layout` |
 
 Each frame opens with a 10 us window of 2 empty, 4 auto-zero, 1 gap and 3 reset cycles of the 1 MHz clock. `track`
 is high until the reset starts, so Sp takes the code's tap onto Cp during the gap and holds it from the reset to
 the next frame. Each step of the trim search has the same empty and auto-zero cycles, a one-cycle gap with `pd`
 held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` with the same charge as a frame.
 
+## Layout
+
+`ota` and `switches` are drawn by `layout/core.py` as two cells, and a top cell `core` places the switches above
+the OTA and joins their shared nets. In `ota` the main pair, the nulling pair, the folding cascodes and the mirror
+load are interdigitated in common centroid with dummies at the row ends, the main pair has its own guard ring, and
+the ten Cc units sit below the rows. The sinks keep 19 fingers each and are drawn in two rows about a middle
+finger, so their centroids agree in x and differ by 1/19 of the row pitch in y. In `switches` S1, S2 and S3 share
+one isolated p-well in deep n-well, Sp has its own, and Cf sits at the corner nearest the `pd` wiring with its
+bottom plate on `out`. The junctions of the two wells, which Magic's extraction leaves out, are kept in
+`cells/core.spice`.
+
+`signoff run signoff/core.toml` (SIGNOFF PASS on this tree) finds no DRC error in Magic or KLayout and an LVS
+match for both cells (76 devices in `ota`, 57 in `switches`). The locked leakage row runs on the extracted
+`switches` and gives 0.045 fA at tt, 0.0035 fA at ss_cold and 4.19 fA at ff_hot against 50 fA. The planted fault
+`switch_well_no_deep_nwell` draws the T-switch's p-well without its deep n-well and is caught by LVS and by the
+leakage row. `ota` covers 32,530 um2 and `switches` 17,704 um2. The picture `doc/core-layout.png` is made by
+`layout/picture.py`.
+
+![core layout](doc/core-layout.png)
+
 ## Results
 
-Every figure below is from `signoff run signoff/channel.toml` on the schematic netlists of these sources: kit
-devices with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high)
-and ff_hot (1.98 V, 70 C, passives low). Mismatch rows ran 30 samples (auto-zero offset, held `vref`) and 10
-samples (trim) at tt. These runs predate the drawn `switches` cell, and the model is not built.
+Every figure below is from `signoff run signoff/channel.toml` on this tree, at tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). `ota` and `switches` are simulated from their
+extracted netlists (Magic, capacitance only), and `bias`, `trim_dac`, `comparator` and `follower` from their
+schematics with estimated wire loads. The netlist column says which of the two a bench holds: "extracted" where it
+contains the drawn core, "schematic" where it holds only schematic cells. signoff prints "on the schematic" for
+every row of this configuration, because not every cell is drawn. Mismatch rows ran 30 samples (auto-zero offset,
+held `vref`) and 10 samples (trim) at tt. The model is not built.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.982 | 1.761 | 2.243 | met |
-| Slope against 1/C of Cf (%) | -5 to 5 | -1.02 | -1.09 | -1.12 | met |
-| Offset after trim (mV) | -0.5 to 0.5 | -0.145 | -0.077 | -0.192 | met (stretch 0.2 met) |
-| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.20 worst | | | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.51 | | | met |
-| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.006 | | | met |
-| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.014 | 0.027 | 0.023 | met |
-| Reset-switch leakage (fA) | 50 | 0.035 | 0.000 | 3.15 | met |
-| Output noise with double sampling (uV rms) | 300 | 148 | 135 | 225 | met |
-| Phase margin, auto-zero (deg) | 60 | 89.2 | 73.0 | 89.4 | met |
-| Phase margin, reset (deg) | 60 | 85.0 | 84.2 | 84.7 | met |
-| Phase margin, integrate (deg) | 60 | 87.8 | 88.1 | 87.5 | met |
-| Phase margin, `vref` buffer (deg) | 60 | 67.7 | 67.3 | 68.3 | met |
-| `vref` output impedance, 1 Hz to 1 MHz (kOhm) | 3 | 1.91 | 2.21 | 1.68 | met |
-| Output span (V) | 0.5 | 0.87 | 0.71 | 1.01 | met |
-| Supply current (uA) | 40 at tt | 35.3 | | | met |
-| Bias start-up after a 10 us ramp (us) | 100 | 17.9 | 12.7 | 15.0 | met |
-| `vref` within 1 mV after a 10 us ramp (us) | 200 | 125 | 145 | 107 | met |
-| Trim code | | 15 | 15 | 15 | |
-| DAC span, code 0 to 31, reference from the bias block (mV) | 5.89 to 6.51 | 6.22 | 5.91 | 7.01 | missed at ff_hot, top end also at ss_cold |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.969 | 1.751 | 2.227 | extracted | met |
+| Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.05 | -1.12 | -1.18 | extracted | met |
+| Offset after trim (mV) | -0.5 to 0.5 | -0.150 | -0.102 | -0.186 | extracted | met (stretch 0.2 met) |
+| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.18 worst | | | extracted | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.64 | | | extracted | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.003 | | | extracted | met |
+| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.015 | 0.030 | 0.018 | extracted | met |
+| Reset-switch leakage (fA) | 50 | 0.045 | 0.003 | 4.19 | extracted | met |
+| Output noise with double sampling (uV rms) | 300 | 150 | 137 | 227 | extracted | met |
+| Phase margin, auto-zero (deg) | 60 | 89.9 | 87.4 | 89.8 | extracted | met |
+| Phase margin, reset (deg) | 60 | 84.5 | 82.5 | 84.3 | extracted | met |
+| Phase margin, integrate (deg) | 60 | 87.8 | 88.1 | 87.6 | extracted | met |
+| Phase margin, `vref` buffer (deg) | 60 | 67.7 | 67.3 | 68.3 | schematic | met |
+| `vref` output impedance, 1 Hz to 1 MHz (kOhm) | 3 | 1.91 | 2.21 | 1.68 | schematic | met |
+| Output span (V) | 0.5 | 0.87 | 0.71 | 1.01 | extracted | met |
+| Supply current (uA) | 40 at tt | 37.0 | | | extracted | met |
+| Bias start-up after a 10 us ramp (us) | 100 | 18.1 | 16.4 | 15.3 | schematic | met |
+| `vref` within 1 mV after a 10 us ramp (us) | 200 | 125 | 145 | 106 | schematic | met |
+| DAC span, code 0 to 31 (mV) | 5.89 to 6.51 | 6.21 | 6.02 | 6.41 | schematic | met |
+| DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
+| Trim code | | 15 | 15 | 15 | extracted | |
 
-The noise figure is an estimate from .noise in integration with `vp`, `vr` and `h` held at their sampled levels,
-plus terms that .noise cannot give: 64 to 69 uV of kT/C from the next stage's two samples on 2 pF, and the shot
-noise of the zero-bias diffusions on `pd` (S2) and `vp` (Sp), which BSIM4 leaves out. At tt the shares are OTA
-110, follower 68, bias 32, `pd` diffusion 12 and `vp` diffusion 5 uV rms. At ff_hot they are `pd` diffusion 136,
-OTA 128, follower 74, `vp` diffusion 59 and bias 45 uV rms, and the trim DAC's share is under 0.1 uV at every
-corner.
+The leakage row `leakage_gmin` failed in that run at tt (8.8e8 %), because the leakage bench's operating points
+at gmin 1e-16 S did not converge on the extracted `switches`. The bench now solves with KLU and reads 0 % at tt,
+5.2 % at ss_cold and 0.02 % at ff_hot (`signoff sim signoff/channel.toml leakage --corner tt,ss_cold,ff_hot`); see
+the note "Leakage bench at gmin 1e-16 S on the extracted switches".
 
-The same 30 samples run at ss_cold and ff_hot with `signoff sim signoff/channel.toml offset --corner CORNER` gave
-an auto-zero offset of 1.87 and 0.27 mV at 3 sigma and a held `vref` within 0.009 and 0.007 mV. These runs are
-outside CI.
+The noise figure is .noise in integration with `vp`, `vr` and `h` held at their sampled levels, plus the terms
+that .noise cannot give, each printed by the noise bench:
 
-### Drawn switches
+| Term (uV rms at the output) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA | 112 | 100 | 131 |
+| follower | 67 | 63 | 74 |
+| bias and `vref` | 33 | 32 | 54 |
+| trim DAC, comparator, switches and the core's well junctions | under 0.2 | under 0.1 | under 0.2 |
+| all devices in .noise | 135 | 122 | 160 |
+| kT/C of the next stage's two samples on 2 pF | 64 | 61 | 69 |
+| shot noise of the zero-bias diffusion on `pd` (S2) | 11 | 2 | 135 |
+| shot noise of the zero-bias diffusion on `vp` (Sp), through Cp's relaxation | 5 | 1 | 56 |
+| total | 150 | 137 | 227 |
 
-`layout/core.py` draws `switches` (`python3 layout/core.py` writes `build/layout/switches.gds`). `signoff run
-signoff/core.toml --only drc,lvs,pex,spec` finds no DRC violation in Magic or KLayout, an LVS match (57 devices, 13
-ports) and 1235 fF of extracted wiring, and the leakage row on the extracted cell gives 0.045 fA at tt, 0.003 fA at
-ss_cold and 4.19 fA at ff_hot. `signoff/channel.toml` now simulates the extracted `switches`. Single runs at tt
-(`signoff sim signoff/channel.toml BENCH --corner tt`, with `--samples 0` for `offset` and `--schematic` for the
-first column) gave the figures below. The channel bench takes 1/C from a second `switches` cell whose `out` ramps
-against a held `pd`, so the slope is judged against Cf as drawn (1.005 pF, against 0.999 pF on the schematic).
+The same 30 auto-zero samples at ss_cold (`signoff sim signoff/channel.toml offset --corner ss_cold`, outside CI)
+gave 0.96 mV at 3 sigma, down from 1.87 mV before Saux and Sr were widened (note "Auto-zero switch resistance at low
+supply").
 
-| Figure at tt | Schematic, no wire estimates | Extracted `switches` |
-|---|---|---|
-| Reset-switch leakage (fA) | 0.035 | 0.045 |
-| Offset after auto-zero, no mismatch (mV) | 0.031 | 0.028 |
-| Integration gain at 2 pA (V/s) | 1.982 | 1.970 |
-| Slope against 1/C of Cf (%) | -1.02 | -1.02 |
-| Offset after trim (mV) | -0.145 | -0.150 |
-| Supply current (uA) | 35.3 | 35.3 |
-| S1 and S3 overlap (ns) | 661 | 1080 |
+### Crossings
 
-The overlap falls while the supply ramps through about 0.3 to 0.55 V, before `vref` starts. The gates of the
-break-before-make chain then all sit near half the supply, and the bench counts a switch as conducting above
-`vref` + 0.2 V. The schematic met the row (0 ns) only while it carried 2 fF wire estimates on the gate nodes,
-which a drawn cell may not keep.
+`make crossings` runs each block's shortest bench and the channel bench at six crossings of process, supply,
+temperature and passives, outside CI, and writes every figure to `doc/crossings.rst`. On the drawn core every
+row holds at every crossing, except the two rows that the specification states at the typical corner only: the
+typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969 V/s at the two tt crossings) and the
+supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). Two cases failed
+on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended
+by wider Saux and Sr, now 83.7) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
 
 Every row that is missed stands in `signoff/pending` with its figures, together with the parts that are not built
-yet: the Python model, the `ota` layout and the top cell `core`, the logic testbench and flow, the datasheet, and
-the model and logic faults.
+yet: the Python model, the logic testbench and flow, the datasheet, and the model and logic faults.
 
 ## Commands
 
-    make sim     # the whole channel at tt, with the trim logic in ngspice through d_cosim
-    make test    # tests, then signoff run on every configuration in signoff/, then signoff/pending
+    make sim        # the whole channel at tt, with the trim logic in ngspice through d_cosim
+    make layout     # the drawn core into build/layout
+    make crossings  # the crossings, outside CI, into doc/crossings.rst
+    make test       # tests, then signoff run on every configuration in signoff/, then signoff/pending
 
-Both install what they need that is missing from the machine. The continuous-integration entry is `.ci/run`.
+Each installs what it needs that is missing from the machine. The continuous-integration entry is `.ci/run`.
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the three corners and
 under mismatch and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed
