@@ -63,7 +63,7 @@ leakage row. `ota` covers 32,530 um2 and `switches` 17,704 um2. The picture `doc
 
 ## Results
 
-Every figure below is from `signoff run signoff/channel.toml` on this tree, at tt (1.8 V, 27 C), ss_cold (1.62 V,
+Every figure below is from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone of this tree, at tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). `ota` and `switches` are simulated from their
 extracted netlists (Magic, capacitance only), and `bias`, `trim_dac`, `comparator` and `follower` from their
 schematics with estimated wire loads. The netlist column says which of the two a bench holds: "extracted" where it
@@ -95,10 +95,9 @@ held `vref`) and 10 samples (trim) at tt. The model is not built.
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
 
-The leakage row `leakage_gmin` failed in that run at tt (8.8e8 %), because the leakage bench's operating points
-at gmin 1e-16 S did not converge on the extracted `switches`. The bench now solves with KLU and reads 0 % at tt,
-5.2 % at ss_cold and 0.02 % at ff_hot (`signoff sim signoff/channel.toml leakage --corner tt,ss_cold,ff_hot`); see
-the note "Leakage bench at gmin 1e-16 S on the extracted switches".
+The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
+bench was solved with KLU, its operating points at gmin 1e-16 S did not converge on the extracted `switches` and
+the row read 8.8e8 % at tt (note "Leakage bench at gmin 1e-16 S on the extracted switches").
 
 The noise figure is .noise in integration with `vp`, `vr` and `h` held at their sampled levels, plus the terms
 that .noise cannot give, each printed by the noise bench:
