@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "build" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cds_noise  # noqa: E402

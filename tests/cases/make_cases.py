@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Writes the wrdata-format inputs of the measurement tests into this folder."""
+"""Writes the inputs of the measurement tests, wrdata and raw files, into one folder."""
 
+import argparse
 import math
 import struct
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
+OUT = Path(__file__).resolve().parents[2] / "build" / "cases"
 
 
 def write(name, rows, note):
     lines = [f"# written by tests/cases/make_cases.py: {note}"]
     lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    (HERE / name).write_text("\n".join(lines) + "\n")
+    (OUT / name).write_text("\n".join(lines) + "\n")
     print(f"{name}: {note}")
 
 
@@ -38,7 +39,7 @@ def write_raw(name, vectors, note):
     lines = raw_header(vectors, "Values:")
     for point in range(len(vectors[names[0]])):
         lines += [f" {point}\t{vectors[names[0]][point]:.12e}"] + [f"\t{vectors[vector][point]:.12e}" for vector in names[1:]]
-    (HERE / name).write_text("\n".join(lines) + "\n")
+    (OUT / name).write_text("\n".join(lines) + "\n")
     print(f"{name}: {note}")
 
 
@@ -46,7 +47,7 @@ def write_binary_raw(name, vectors, note):
     """The same plot with binary values, as ngspice writes it with filetype=binary."""
     names = list(vectors)
     values = [vectors[vector][point] for point in range(len(vectors[names[0]])) for vector in names]
-    (HERE / name).write_bytes(("\n".join(raw_header(vectors, "Binary:")) + "\n").encode() + struct.pack(f"<{len(values)}d", *values))
+    (OUT / name).write_bytes(("\n".join(raw_header(vectors, "Binary:")) + "\n").encode() + struct.pack(f"<{len(values)}d", *values))
     print(f"{name}: {note}")
 
 
@@ -90,8 +91,8 @@ def main():
         write_raw(name, {"frequency": grid, "onoise_spectrum": [1e-6 if abs(f - centre) <= 0.1 else 0.0 for f in grid]},
                   f"1 uV/sqrt(Hz) within 0.1 Hz of {centre:g} Hz")
 
-    text = (HERE / "white_noise.raw").read_text().split("\n")
-    (HERE / "cut_noise.raw").write_text("\n".join(text[: len(text) // 2]) + "\n")
+    text = (OUT / "white_noise.raw").read_text().split("\n")
+    (OUT / "cut_noise.raw").write_text("\n".join(text[: len(text) // 2]) + "\n")
     print("cut_noise.raw: the first half of white_noise.raw")
 
     # ramps: time, output voltage, time, rst
@@ -113,10 +114,14 @@ def main():
     write("ramp_straight.txt", ramp(5.0, 1.0), "100 V/s from 1 ms with no bend, 1.1 V in all")
     write("ramp_early_reset.txt", ramp(0.5, 0.95, reset=(0.1e-3, 0.2e-3)), "the first ramp with its reset ending at 0.2 ms")
     write("ramp_no_reset.txt", ramp(0.5, 0.95, reset=None), "the first ramp with rst never high")
-    (HERE / "garbled.txt").write_text("# written by tests/cases/make_cases.py: a row with a word in it\n"
+    (OUT / "garbled.txt").write_text("# written by tests/cases/make_cases.py: a row with a word in it\n"
                                       "0.0 1.0 0.0 0.0\n1.0e-3 not-a-number 1.0e-3 0.0\n")
     print("garbled.txt: a row with a word in it")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=OUT, help="folder for the cases")
+    OUT = parser.parse_args().out
+    OUT.mkdir(parents=True, exist_ok=True)
     main()
