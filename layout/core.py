@@ -154,9 +154,20 @@ def mos(cell, x, y, model, w, l, nf=1, dummies=False, well=True):
 
 # guard rings
 
-def ring(cell, x0, y0, x1, y1, kind):
-    """Tap ring of 0.17 um with licons and li; its inner edge is the box given."""
-    x0, y0, x1, y1 = x0 - 0.17, y0 - 0.17, x1 + 0.17, y1 + 0.17
+def frame(cell, layer, x0, y0, x1, y1, width):
+    """Hollow rectangle of the given width, its outer edge the box."""
+    rect(cell, layer, x0, y0, x1, y0 + width)
+    rect(cell, layer, x0, y1 - width, x1, y1)
+    rect(cell, layer, x0, y0 + width, x0 + width, y1 - width)
+    rect(cell, layer, x1 - width, y0 + width, x1, y1 - width)
+
+
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def tap_frame(cell, x0, y0, x1, y1, implant):
+    """Tap ring of 0.17 um with licons and li, its outer edge the box, with no well."""
     sides = [(x0, y0, x1, y0 + 0.17), (x0, y1 - 0.17, x1, y1),
              (x0, y0 + 0.17, x0 + 0.17, y1 - 0.17), (x1 - 0.17, y0 + 0.17, x1, y1 - 0.17)]
     for left, bottom, right, top in sides:
@@ -166,16 +177,16 @@ def ring(cell, x0, y0, x1, y1, kind):
         cuts(cell, "licon", left + 0.34, bottom, right - 0.34, top, 0.17, 0.17)
     for left, bottom, right, top in sides[2:]:
         cuts(cell, "licon", left, bottom + 0.17, right, top - 0.17, 0.17, 0.17)
-    implant = "psdm" if kind == "p" else "nsdm"
-    outer = (x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    inner = (x0 + 0.295, y0 + 0.295, x1 - 0.295, y1 - 0.295)
-    rect(cell, implant, outer[0], outer[1], outer[2], inner[1])
-    rect(cell, implant, outer[0], inner[3], outer[2], outer[3])
-    rect(cell, implant, outer[0], inner[1], inner[0], inner[3])
-    rect(cell, implant, inner[2], inner[1], outer[2], inner[3])
+    frame(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, 0.42)
+
+
+def ring(cell, x0, y0, x1, y1, kind):
+    """Tap ring of 0.17 um with licons and li; its inner edge is the box given."""
+    outer = grow((x0, y0, x1, y1), 0.17)
+    tap_frame(cell, *outer, "psdm" if kind == "p" else "nsdm")
     if kind == "n":
-        rect(cell, "nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-    return x0, y0, x1, y1
+        rect(cell, "nwell", *grow(outer, 0.18))
+    return outer
 
 
 def substrate_ring(cell, x0, y0, x1, y1):
@@ -415,32 +426,6 @@ def gate_pad(cell, x, y):
     """Poly landing under the gate contact that mos() puts below a row at y, as licon.8 and 8a ask."""
     low, high = y + GATE_CONTACT[0], y + GATE_CONTACT[1]
     rect(cell, "poly", x - 0.135, low - 0.08, x + 0.135, high + 0.08)
-
-
-def frame(cell, layer, x0, y0, x1, y1, width):
-    """Hollow rectangle of the given width, its outer edge the box."""
-    rect(cell, layer, x0, y0, x1, y0 + width)
-    rect(cell, layer, x0, y1 - width, x1, y1)
-    rect(cell, layer, x0, y0 + width, x0 + width, y1 - width)
-    rect(cell, layer, x1 - width, y0 + width, x1, y1 - width)
-
-
-def tap_frame(cell, x0, y0, x1, y1, implant):
-    """Tap ring of 0.17 um with licons and li, its outer edge the box, with no well."""
-    sides = [(x0, y0, x1, y0 + 0.17), (x0, y1 - 0.17, x1, y1),
-             (x0, y0 + 0.17, x0 + 0.17, y1 - 0.17), (x1 - 0.17, y0 + 0.17, x1, y1 - 0.17)]
-    for left, bottom, right, top in sides:
-        rect(cell, "tap", left, bottom, right, top)
-        rect(cell, "li", left, bottom, right, top)
-    for left, bottom, right, top in sides[:2]:
-        cuts(cell, "licon", left + 0.34, bottom, right - 0.34, top, 0.17, 0.17)
-    for left, bottom, right, top in sides[2:]:
-        cuts(cell, "licon", left, bottom + 0.17, right, top - 0.17, 0.17, 0.17)
-    frame(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, 0.42)
-
-
-def grow(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
 def isolated_well(cell, x0, y0, x1, y1):
