@@ -57,11 +57,10 @@ let idd_ua = -1e6 * idd_mean
 let final = length(v(d0)) - 1
 let trim_code = 16 * (v(d4)[final] gt 0.9) + 8 * (v(d3)[final] gt 0.9) + 4 * (v(d2)[final] gt 0.9) + 2 * (v(d1)[final] gt 0.9) + (v(d0)[final] gt 0.9)
 
-* s1 and s3 gates both above a conducting level, from the end of the supply ramp
-* below the specified supply the chain's nodes all sit near half of it, about 0.2 V, where no gate has overdrive
+* s1 and s3 gates both above a conducting level, whole run
 let conducting = v(xdut.vref) + 0.2
 let both = (v(xdut.xcore.xswitches.g1) gt conducting) * (v(xdut.xcore.xswitches.g3) gt conducting)
-meas tran overlap_time integ both from=10u to=32.7m
+meas tran overlap_time integ both from=0 to=32.7m
 let overlap_ns = 1e9 * overlap_time
 
 * vref at the first trim decision against its value after the trim
