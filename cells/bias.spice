@@ -36,11 +36,11 @@ XLEAK kick vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XCKICK kick vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * reference outputs
-XPOTA1 ib_ota pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOTA1 ib_ota pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units of the beta multiplier's 0.25 uA, 1 uA a reference
 XPOTA2 ib_ota pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOTA3 ib_ota pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOTA4 ib_ota pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPFOL1 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFOL1 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPOTA1
 XPFOL2 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPFOL3 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPFOL4 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,7 +115,7 @@ Cwire_lrv14 lrv14 vss 250f
 Cwire_lrv15 lrv15 vss 250f
 
 * vref_raw: the replica's VGS plus 0.2 V and its filter, buffered onto vref below
-XPREF1 vref_raw pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPREF1 vref_raw pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units, 2 uA through the replica and its 0.2 V resistor
 XPREF2 vref_raw pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPREF3 vref_raw pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPREF4 vref_raw pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
