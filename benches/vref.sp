@@ -24,10 +24,10 @@ vaz az_drive 0 0
 raz az_drive az 1k
 
 * loads that the switches put on vref: Sr samples vref onto Cr, Sp samples the ladder centre (vref while az is
-* high) onto Cp, both minimum nfets of a few kohm; cdirect stands for the nodes held at vref directly (the T-switch
+* high) onto Cp, nfets of a few kohm as in the switches cell; cdirect stands for the nodes held at vref directly (the T-switch
 * middle node, pd through S2 and S3, wires), from 1 pF to 12 pF
 vsr sr_gate 0 0
-xsr vref sr_gate cr_top 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr vref sr_gate cr_top 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ccr cr_top 0 6p
 vsp sp_gate 0 0
 xsp tap sp_gate cp_top 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -46,3 +46,13 @@ def test_junction_probes_in_the_noise_bench_match_the_diffusions_on_pd_and_vp():
         assert probed["w"] == size["w"] and probed["l"] == size["l"]
         for key in ("a", "p"):
             assert probed[key + "d"] == probed[key + "s"] == size[key + side]
+
+
+def test_sr_and_sp_copies_in_the_vref_benches_match_the_switches():
+    switches = {line.split()[0]: line.split() for line in elements(ROOT / "cells" / "switches.spice", "switches")}
+    for bench, copies in (("vref.sp", {"xsr": "xsrn", "xsp": "xsp"}),
+                          ("startup.sp", {"xsr_fast": "xsrn", "xsr_slow": "xsrn", "xsp_fast": "xsp", "xsp_slow": "xsp"})):
+        text = (ROOT / "benches" / bench).read_text().lower()
+        for copy, device in copies.items():
+            line = re.search(rf"(?m)^{copy} (.*)$", text)[1].split()
+            assert line[4:7] == switches[device][5:8], (bench, copy)
