@@ -18,5 +18,5 @@ the node at half the supply and the node does not float.
 
 A fix in the circuit needs a power-on hold that keeps ``g3`` low until the supply can switch the chain, which is
 a new block. The row counts a switch as conducting once its gate is 0.2 V above ``vref``, which reads the ramp's
-half-supply gates as conducting. The row stays in ``signoff/pending`` with its figure until one of the two is
-decided.
+half-supply gates as conducting. The row stays in ``signoff/pending`` with its figures (1058, 1383 and 1111 ns at tt, ss_cold and ff_hot,
+``signoff sim signoff/channel.toml channel --corner tt,ss_cold,ff_hot``) until one of the two is decided.
