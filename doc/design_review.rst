@@ -69,7 +69,8 @@ First review
      - At the start of auto-zero Cf's 0.5 pC flows into ``vref`` and leaves it low at the end of auto-zero.
      - Fails a row
      - Every window opens with two empty cycles, S1 and S2 on with S3 off. S1 and S3 never conduct together.
-     - ``channel`` measures the trimmed offset in its second frame; row ``switch_overlap``
+     - ``channel`` measures the trimmed offset in its second frame; row ``switch_overlap``, missed on the
+       extracted switches during the supply ramp and listed in ``signoff/pending``
    * - R10
      - An undegenerated aux pair saturates near 15 mV of main-pair offset and cannot null the 3-sigma case.
      - Fails a row
