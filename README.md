@@ -93,7 +93,12 @@ held `vref`) and 10 samples (trim) at tt. The model is not built.
 | `vref` within 1 mV after a 10 us ramp (us) | 200 | 125 | 145 | 106 | schematic | met |
 | DAC span, code 0 to 31 (mV) | 5.89 to 6.51 | 6.21 | 6.02 | 6.41 | schematic | met |
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
+| Time with S1 and S3 both conducting, whole run (ns) | 0 | 1058 | 1383 | 1111 | extracted | missed, in `signoff/pending` |
 | Trim code | | 15 | 15 | 15 | extracted | |
+
+The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
+and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
+ground. Three sizing and capacitor attempts left it in place (note "Switch overlap during the supply ramp").
 
 The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
 bench was solved with KLU, its operating points at gmin 1e-16 S did not converge on the extracted `switches` and
@@ -122,7 +127,8 @@ supply").
 
 `make crossings` runs each block's shortest bench and the channel bench at six crossings of process, supply,
 temperature and passives, outside CI, and writes every figure to `doc/crossings.rst`. On the drawn core every
-row holds at every crossing, except the two rows that the specification states at the typical corner only: the
+row holds at every crossing, except the switch overlap during the supply ramp, as at the corners, and the two rows
+that the specification states at the typical corner only: the
 typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969 V/s at the two tt crossings) and the
 supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). Two cases failed
 on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended
