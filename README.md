@@ -127,7 +127,7 @@ supply").
 
 `make crossings` runs each block's shortest bench and the channel bench at six crossings of process, supply,
 temperature and passives, outside CI, and writes every figure to `doc/crossings.rst`. On the drawn core every
-row holds at every crossing, except the switch overlap during the supply ramp, as at the corners, and the two rows
+row holds at every crossing, except the switch overlap during the supply ramp (978 to 1384 ns), as at the corners, and the two rows
 that the specification states at the typical corner only: the
 typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969 V/s at the two tt crossings) and the
 supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). Two cases failed
