@@ -5,12 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
 CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
 
-.PHONY: all deps tables rtl layout sim pytest test crossings clean
+.PHONY: all deps tables rtl layout sim pytest test crossings plots clean
 
 all: tables rtl layout
 
 deps:
-	@$(PYTHON) -c "import pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+	@$(PYTHON) -c "import pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 	@for tool in ngspice iverilog vvp magic netgen klayout signoff; do \
 		command -v $$tool >/dev/null || { echo "$$tool is missing: it is part of the machine's EDA set, not of the project"; exit 1; }; \
 	done
@@ -45,6 +45,12 @@ crossings: deps rtl layout
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	$(PYTHON) benches/crossings_table.py build/crossings.log --crossings benches/crossings.toml \
 		--values build/signoff/crossings/spec/values.csv --command "make crossings" > doc/crossings.rst; exit $$status
+
+# outside CI: the datasheet's plots from one run of the benches at tt
+plots: deps rtl layout
+	signoff sim signoff/channel.toml channel stability vref noise --corner tt --samples 0 -j 4 --out build/plots
+	$(PYTHON) benches/plots.py build/plots/spec --out doc
+	$$PYTHON_EXE layout/picture.py --gds build/layout/core.gds --out doc/core-layout.png
 
 clean:
 	rm -rf build

@@ -29,6 +29,7 @@ vcopy_level copy_level 0 0.7
 
 .save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy_pd)
 .save v(xdut.xcore.xswitches.g1) v(xdut.xcore.xswitches.g3)
+.save v(xdut.integ) v(xdut.h) v(az) v(hold) v(q)
 
 .control
 tran 20n 32.8m 0 5u
@@ -83,5 +84,26 @@ foreach trial 1 2 3 4 5
 end
 
 print gain_vps slope_error_pct offset_trim_mv idd_ua trim_code overlap_ns vref_settle_mv trial_vref_mv feedback_farad
+
+* waveforms on a 1 us grid for the datasheet's plots
+set tranplot = $curplot
+let wave_out = v(out)
+let wave_integ = v(xdut.integ)
+let wave_h = v(xdut.h)
+let wave_vref = v(xdut.vref)
+let wave_code = 16 * (v(d4) gt 0.9) + 8 * (v(d3) gt 0.9) + 4 * (v(d2) gt 0.9) + 2 * (v(d1) gt 0.9) + (v(d0) gt 0.9)
+setplot new
+compose time start=0 stop=32.8m step=1u
+setscale time
+let out = interpolate({$tranplot}.wave_out)
+let integ = interpolate({$tranplot}.wave_integ)
+let h = interpolate({$tranplot}.wave_h)
+let vref = interpolate({$tranplot}.wave_vref)
+let code = interpolate({$tranplot}.wave_code)
+let az = interpolate({$tranplot}.az)
+let rst = interpolate({$tranplot}.rst)
+let track = interpolate({$tranplot}.track)
+let cmp_clk = interpolate({$tranplot}.cmp_clk)
+wrdata channel_waves.txt out integ h vref code az rst track cmp_clk
 .endc
 .end

@@ -130,6 +130,9 @@ meas ac ugf_int when mag_int=0 fall=1
 meas ac at_ugf_int find phase_int at=ugf_int
 let pm_int_deg = 180 + at_ugf_int
 
+* loop gains for the datasheet's plots
+wrdata loops.txt mag_az phase_az mag_reset phase_reset mag_int phase_int
+
 print pm_az_deg pm_reset_deg pm_int_deg
 .endc
 .end

@@ -112,6 +112,7 @@ foreach case 1 2 3 4 5
   meas ac phase find loop_deg when loop_db=0 fall=1
   let pm = 180 + phase
   echo "case $case: unity at $&unity Hz, phase margin $&pm deg"
+  wrdata vref_loop_{$case}.txt loop_db loop_deg
   if pm < $pm_min
     set pm_min = "$&pm"
   end
