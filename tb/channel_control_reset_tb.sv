@@ -1,0 +1,130 @@
+`timescale 1ns / 1ps
+
+module channel_control_reset_tb;
+
+  localparam real PERIOD_NS = 1000.0;
+  localparam int TRIM_LIMIT_CYCLES = 2000;
+  localparam int OUTPUTS = 11;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic frame = 1'b0;
+  logic q;
+  logic az, hold, rst, track, cmp_clk, trim_done;
+  logic [4:0] code;
+  logic s1, s2, s3, saux, sp;
+
+  channel_control dut (
+      .clk,
+      .rst_n,
+      .frame,
+      .q,
+      .az,
+      .hold,
+      .rst,
+      .track,
+      .cmp_clk,
+      .code,
+      .trim_done
+  );
+
+  // q comes from the model's latch, which powers up unknown
+  channel_model channel (
+      .az,
+      .hold,
+      .rst,
+      .track,
+      .cmp_clk,
+      .code,
+      .q,
+      .s1,
+      .s2,
+      .s3,
+      .saux,
+      .sp
+  );
+
+  always #(PERIOD_NS / 2.0) clk = ~clk;
+
+  // every output bit at every clock edge after the first release
+  logic released = 1'b0;
+  logic [OUTPUTS-1:0] outputs;
+  logic [OUTPUTS-1:0] unknown = '0;
+  realtime first_unknown_ns[OUTPUTS];
+  string names[OUTPUTS] = '{"trim_done", "code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "cmp_clk", "track",
+                           "rst", "hold", "az"};
+
+  assign outputs = {az, hold, rst, track, cmp_clk, code, trim_done};
+
+  always @(clk) begin
+    if (released) begin
+      for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
+        if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[bit_index]) begin
+          unknown[bit_index] = 1'b1;
+          first_unknown_ns[bit_index] = $realtime;
+        end
+      end
+    end
+  end
+
+  task automatic release_reset();
+    @(negedge clk);
+    #(PERIOD_NS / 4.0) rst_n = 1'b1;
+    released = 1'b1;
+  endtask
+
+  task automatic wait_for_trim();
+    int waited;
+    waited = 0;
+    while (trim_done !== 1'b1 && waited < TRIM_LIMIT_CYCLES) begin
+      @(posedge clk);
+      waited++;
+    end
+    if (trim_done !== 1'b1) $display("trim not finished after %0d cycles", TRIM_LIMIT_CYCLES);
+  endtask
+
+  task automatic request_frame();
+    @(negedge clk);
+    #(PERIOD_NS / 4.0) frame = 1'b1;
+    repeat (3) @(negedge clk);
+    #(PERIOD_NS / 4.0) frame = 1'b0;
+    repeat (30) @(posedge clk);
+  endtask
+
+  initial begin
+    int count;
+    channel.offset_mv = 0.7;
+
+    // power-up reset, then a trim and two frames
+    repeat (5) @(posedge clk);
+    release_reset();
+    wait_for_trim();
+    request_frame();
+    request_frame();
+
+    // resets during an integration and in the middle of a trial
+    channel.offset_mv = -1.3;
+    @(negedge clk);
+    #(PERIOD_NS / 4.0) rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    release_reset();
+    wait (track === 1'b0);
+    @(negedge clk);
+    #(PERIOD_NS / 4.0) rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    release_reset();
+    wait_for_trim();
+    request_frame();
+
+    count = 0;
+    for (int bit_index = OUTPUTS - 1; bit_index >= 0; bit_index--) begin
+      if (unknown[bit_index]) begin
+        count++;
+        $display("%s unknown from %0.3f us", names[bit_index], first_unknown_ns[bit_index] / 1000.0);
+      end
+    end
+    $display("unknown_outputs = %0d", count);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,34 @@
+#!/bin/sh
+set -eu
+cd "$(dirname "$0")/.."
+
+out=build/tb
+rtl="rtl/channel_pkg.sv rtl/frame_sequencer.sv rtl/trim_search.sv rtl/channel_control.sv"
+mkdir -p "$out"
+rm -f "$out"/*.vvp "$out"/*.log
+
+# both benches are compiled from rtl/ here, never from build/rtl, so a patched source is what runs
+iverilog -g2012 -s channel_control_tb -o "$out/bench.vvp" $rtl tb/channel_model.sv tb/channel_control_tb.sv
+iverilog -g2012 -s channel_control_reset_tb -o "$out/reset.vvp" $rtl tb/channel_model.sv tb/channel_control_reset_tb.sv
+
+run() {
+    if ! vvp -n "$out/$1.vvp" > "$out/$1.log" 2>&1; then
+        cat "$out/$1.log"
+        echo "vvp failed on $1.vvp" >&2
+        exit 1
+    fi
+    cat "$out/$1.log"
+}
+
+# the figure must be the log's last line, so a bench that stops early has none
+figure() {
+    if ! tail -n 1 "$out/$1.log" | grep -Eq "^$2 = [0-9]+\$"; then
+        echo "no $2 line at the end of $out/$1.log" >&2
+        exit 1
+    fi
+}
+
+run bench
+run reset
+figure bench failures
+figure reset unknown_outputs
