@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
 CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
 
-.PHONY: all deps tables rtl layout sim pytest test crossings clean
+.PHONY: all deps tables rtl layout sim logic pytest test crossings clean
 
 all: tables rtl layout
 
@@ -30,6 +30,9 @@ layout: deps
 
 sim: deps rtl layout
 	signoff sim signoff/channel.toml channel --corner tt
+
+logic: deps
+	sh tb/run.sh
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
