@@ -3,10 +3,12 @@
 
 import argparse
 import math
+import shutil
 import struct
 from pathlib import Path
 
-OUT = Path(__file__).resolve().parents[2] / "build" / "cases"
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "build" / "cases"
 
 
 def write(name, rows, note):
@@ -117,6 +119,25 @@ def main():
     (OUT / "garbled.txt").write_text("# written by tests/cases/make_cases.py: a row with a word in it\n"
                                       "0.0 1.0 0.0 0.0\n1.0e-3 not-a-number 1.0e-3 0.0\n")
     print("garbled.txt: a row with a word in it")
+
+    # copies of the logic and its benches for tb/run.sh, one of them broken in each way
+    def logic_tree(name, path, old, new, note):
+        tree = OUT / name
+        shutil.rmtree(tree, ignore_errors=True)
+        for folder in ("rtl", "tb"):
+            shutil.copytree(ROOT / folder, tree / folder)
+        if path:
+            text = (tree / path).read_text()
+            assert old in text, f"{old!r} is not in {path}"
+            (tree / path).write_text(text.replace(old, new))
+        print(f"{name}: {note}")
+
+    logic_tree("logic_clean", None, None, None, "rtl/ and tb/ as they are")
+    logic_tree("logic_syntax_error", "rtl/trim_search.sv", "bit_mask <= bit_mask >> 1;", "bit_mask <= bit_mask >> 1",
+               "a semicolon missing in trim_search")
+    logic_tree("logic_no_figure", "tb/channel_control_reset_tb.sv", '$display("unknown_outputs = %0d", count);', "",
+               "the reset test prints no figure")
+    logic_tree("logic_fatal", "tb/channel_control_tb.sv", "$finish(0);", "$fatal(1);", "the bench stops with $fatal")
 
 
 if __name__ == "__main__":
