@@ -44,7 +44,8 @@ module channel_control
       .done(trim_done)
   );
 
-  // a frame that rises before the trim is done is ignored
+  // a frame that leaves the synchroniser before the trim is done is ignored, so one that rises in the last
+  // strobe is served right after the trim
   always_comb begin
     if (trim_done) begin
       sequence_start = frame_rise;

@@ -452,6 +452,31 @@ module channel_control_tb;
     finish_trim();
   endtask
 
+  // a frame that rises in the last strobe passes the synchroniser after the trim is done, and is served
+  task automatic frame_at_trim_end(input real offset_mv, input logic [4:0] code_wanted);
+    int waited, served;
+    scenario = $sformatf("a frame requested in the last strobe of the trim of %0.3f mV", offset_mv);
+    start_trim(offset_mv, code_wanted);
+
+    waited = 0;
+    while (!(trials == TRIALS && classify() == STROBE) && waited < TRIM_LIMIT_CYCLES) begin
+      @(negedge clk);
+      waited++;
+    end
+    served = windows;
+    if (trim_done !== 1'b0) fail("the trim ended before its last strobe");
+    #(period_ns / 4.0) frame = 1'b1;
+    request_pending = 1'b1;
+    request_edge = edges;
+    repeat (3) @(negedge clk);
+    #(period_ns / 4.0) frame = 1'b0;
+
+    finish_trim();
+    wait_for_integration();
+    if (windows - served != 1) fail($sformatf("%0d frame windows for the request at the trim's end", windows - served));
+    frames_run += windows - served;
+  endtask
+
   task automatic run_clock(input real clock_period_ns);
     real offset_mv;
     clock_run = 1'b0;
@@ -473,6 +498,7 @@ module channel_control_tb;
 
     frames_during_trim(-1.2, 5'd21);
     run_frames();
+    frame_at_trim_end(0.9, 5'd11);
     trim(0.45, 5'd13);
     run_frames();
   endtask
