@@ -118,6 +118,50 @@ def main():
                                       "0.0 1.0 0.0 0.0\n1.0e-3 not-a-number 1.0e-3 0.0\n")
     print("garbled.txt: a row with a word in it")
 
+    # flow summaries as flow/timing.tcl writes them, and router reports and logs as the detailed router writes them
+    def timing(slow_setup, slow_hold, fast_setup, fast_hold, problems=0, drop=None):
+        rows = [("constraint_problems", problems), ("slow setup", slow_setup), ("slow hold", slow_hold),
+                ("fast setup", fast_setup), ("fast hold", fast_hold), ("cells", 200), ("cell_area_um2", "2500.0"),
+                ("die_area_um2", "5800.0")]
+        return "".join(f"{key} {value}\n" for key, value in rows if key != drop)
+
+    def violation(kind, nets, layer):
+        return f"violation type: {kind}\n\tsrcs: {nets}\n\tbbox = (40.1800, 33.7600) - (40.3200, 33.9000) on Layer {layer}\n"
+
+    def route_log(*counts):
+        return "".join(f"    Completing 100% with {n} violations.\n[INFO DRT-0199]   Number of violations = {n}.\n"
+                       for n in counts)
+
+    cases = {
+        "timing_slow_worse.txt": (timing("8.4514", "0.6042", "9.3769", "0.1478"),
+                                  "setup worse at slow (8.4514 against 9.3769 ns), hold worse at fast (0.1478 against 0.6042 ns)"),
+        "timing_fast_worse.txt": (timing("9.3769", "0.1478", "8.4514", "0.6042"),
+                                  "the same slacks with the corners swapped"),
+        "timing_negative.txt": (timing("-2.5000", "0.3000", "1.2500", "-0.0400"),
+                                "setup -2.5 ns at slow and hold -0.04 ns at fast"),
+        "timing_no_fast_hold.txt": (timing("8.4514", "0.6042", "9.3769", "0.1478", drop="fast hold"),
+                                    "no hold slack at the fast corner"),
+        "timing_unconstrained.txt": (timing("1e+30", "0.6042", "9.3769", "0.1478"),
+                                     "the timer's infinite slack at slow, where nothing is constrained"),
+        "timing_problems.txt": (timing("8.4514", "0.6042", "9.3769", "0.1478", problems=2),
+                                "two findings of check_setup"),
+        "timing_garbled.txt": (timing("8.4514", "0.6042", "9.3769", "0.1478") + "typical setup 3.0\n",
+                               "a line for a corner that the flow does not time"),
+        "drc_clean.rpt": ("", "the empty report of a clean route"),
+        "drc_three.rpt": (violation("Short", "net:_120_ net:search.state\\[1\\]", "met1")
+                          + violation("Short", "net:_094_ net:_115_", "met1")
+                          + violation("Metal Spacing", "net:net3 net:search.state\\[2\\]", "met2"),
+                          "two shorts and one spacing violation"),
+        "drc_garbled.rpt": (violation("Short", "net:_094_ net:_115_", "met1") + "Segmentation fault\n",
+                            "a report cut off by a crash"),
+        "route_clean.log": (route_log(2, 0), "2 violations in the first pass, none at the end"),
+        "route_three.log": (route_log(15, 3), "15 violations in the first pass, 3 at the end"),
+        "route_unfinished.log": ("[INFO DRT-0195] Start detail routing.\n", "a log that stops before any count"),
+    }
+    for name, (text, note) in cases.items():
+        (OUT / name).write_text(text)
+        print(f"{name}: {note}")
+
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
