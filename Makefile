@@ -5,13 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
 CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
 
-.PHONY: all deps tables rtl layout sim pytest test crossings clean
+.PHONY: all deps tables rtl layout sim pytest test crossings flow flow-plot clean
 
 all: tables rtl layout
 
 deps:
 	@$(PYTHON) -c "import pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
-	@for tool in ngspice iverilog vvp magic netgen klayout signoff; do \
+	@for tool in ngspice iverilog vvp magic netgen klayout openroad yosys signoff; do \
 		command -v $$tool >/dev/null || { echo "$$tool is missing: it is part of the machine's EDA set, not of the project"; exit 1; }; \
 	done
 
@@ -45,6 +45,18 @@ crossings: deps rtl layout
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	$(PYTHON) benches/crossings_table.py build/crossings.log --crossings benches/crossings.toml \
 		--values build/signoff/crossings/spec/values.csv --command "make crossings" > doc/crossings.rst; exit $$status
+
+# the trim logic through the stock OpenROAD flow into build/flow
+FLOW_GDS := build/flow/results/sky130hd/channel_control/base/6_final.gds
+
+flow: deps
+	sh flow/run.sh
+
+$(FLOW_GDS): $(RTL) flow/config.mk flow/channel_control.sdc flow/run.sh flow/timing.tcl
+	sh flow/run.sh
+
+flow-plot: $(FLOW_GDS)
+	$${PYTHON_EXE:-$(PYTHON)} flow/picture.py --gds $(FLOW_GDS) --out doc/flow-layout.png
 
 clean:
 	rm -rf build
