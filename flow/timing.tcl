@@ -1,4 +1,4 @@
-# arguments come through the environment, set by flow/run.sh
+# paths from flow/run.sh
 set results $::env(FLOW_RESULTS)
 set out $::env(FLOW_TIMING)
 
@@ -38,7 +38,7 @@ set cells 0
 set area 0.0
 foreach inst [[ord::get_db_block] getInsts] {
   set master [$inst getMaster]
-  if {[$master isFiller] || [$master getType] ne "CORE"} continue
+  if {[$master getType] ne "CORE" || [string match *decap* [$master getName]]} continue
   incr cells
   set area [expr {$area + [$master getWidth] * [$master getHeight]}]
 }
