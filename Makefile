@@ -5,13 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
 CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
 
-.PHONY: all deps tables rtl layout sim logic pytest test crossings plots clean
+.PHONY: all deps tables rtl layout sim logic pytest test crossings plots flow flow-plot clean
 
 all: tables rtl layout
 
 deps:
 	@$(PYTHON) -c "import pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -r requirements.txt
-	@for tool in ngspice iverilog vvp magic netgen klayout signoff; do \
+	@for tool in ngspice iverilog vvp magic netgen klayout openroad yosys signoff; do \
 		command -v $$tool >/dev/null || { echo "$$tool is missing: it is part of the machine's EDA set, not of the project"; exit 1; }; \
 	done
 
@@ -50,10 +50,22 @@ crossings: deps rtl layout
 		--values build/signoff/crossings/spec/values.csv --command "make crossings" > doc/crossings.rst; exit $$status
 
 # outside CI: the datasheet's plots from one run of the benches at tt
-plots: deps rtl layout
+plots: deps rtl layout flow-plot
 	signoff sim signoff/channel.toml channel stability vref noise --corner tt --samples 0 -j 4 --out build/plots
 	$(PYTHON) benches/plots.py build/plots/spec --out doc
 	$$PYTHON_EXE layout/picture.py --gds build/layout/core.gds --out doc/core-layout.png
+
+# the trim logic through the stock OpenROAD flow into build/flow
+FLOW_GDS := build/flow/results/sky130hd/channel_control/base/6_final.gds
+
+flow: deps
+	sh flow/run.sh
+
+$(FLOW_GDS): $(RTL) flow/config.mk flow/channel_control.sdc flow/run.sh flow/timing.tcl
+	sh flow/run.sh
+
+flow-plot: $(FLOW_GDS)
+	$${PYTHON_EXE:-$(PYTHON)} flow/picture.py --gds $(FLOW_GDS) --out doc/flow-layout.png
 
 clean:
 	rm -rf build
