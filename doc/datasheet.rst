@@ -1,0 +1,331 @@
+FESCUE-LUMEN readout channel
+============================
+
+FESCUE-LUMEN is an auto-zeroed charge-integrating readout channel on SKY130 for one junction of a buried
+quad-junction photodetector in a fluorescence lab-on-chip. The junction's photocurrent is integrated on a 1 pF
+cap_mim_m3_1 feedback capacitor, so 2 pA gives 2 V/s and a 250 ms frame ramps 0.5 V. An auxiliary nulling input
+auto-zeroes the folded-cascode OTA at the start of every frame, a T-switch whose middle node is held at ``vref``
+keeps the reset switch's leakage off the input, and a 5-bit pedestal DAC, set at start-up by a successive search on
+a StrongARM comparator's decisions, cancels what auto-zero leaves. The pedestal ``vp`` and the auxiliary pair's
+reference ``vr`` are sampled onto capacitors before the reset and held through the frame, so the noise of the
+reference and of the DAC ladder is frozen and the double sampling of the next stage removes it. An NMOS source
+follower with its bulk tied to its source buffers the integrator output.
+
+The OTA and the switches with their capacitors form the drawn core. The bias, the DAC, the comparator and the
+follower are transistor-level schematics with estimated wire loads. The trim logic is synthesisable
+SystemVerilog.
+
+.. code-block:: text
+
+                +----------------- Cf 1 pF ------------------+
+                +---- S2 ----+---- S1 ----+                   |
+                |            S3 to vref   |                   |
+    pd >--------+------------------(-)    |                   |
+    (2 pF)     tap -- Sp -- vp --------(+) OTA +-- integ (Cc 10 pF) -+--> follower --> out
+    trim_dac (5 bit)      (Cp 4 pF)            |
+                integ -- Saux -- h (Ch 6 pF) ---(-aux)
+               vref -- Sr --- vr (Cr 6 pF) ---(+aux)  +--> comparator (integ against h) --> q --> trim logic
+    bias: beta multiplier with start-up, vref with its filter and buffer, 1 uA references
+
+Every figure in this datasheet is marked with its source: *model* (``model/channel.py`` with parameters from
+block simulations at the same corner), *schematic* (a bench whose netlist holds only schematic cells) or
+*extracted* (a bench whose netlist holds the drawn ``ota`` and ``switches`` as extracted by Magic with their
+capacitances). Unless a row names another run, the figures come from ``signoff run signoff/channel.toml`` and
+``signoff run signoff/core.toml`` in ``.ci/run`` on a clean clone of this tree.
+
+Pins
+----
+
+The analog top level is the subcircuit ``channel`` in ``cells/channel.spice``, and the logic is the module
+``channel_control`` in ``rtl/``.
+
+.. list-table:: ``channel``
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``pd``
+     - input
+     - photodiode cathode; the anode is the substrate, so the photocurrent leaves ``pd``
+   * - ``out``
+     - output
+     - follower output, about one gate-source voltage below the integrator output; 10 pF load
+   * - ``az``, ``hold``, ``rst``, ``track``
+     - input, logic
+     - switch phases from ``channel_control``
+   * - ``cmp_clk``
+     - input, logic
+     - comparator strobe
+   * - ``d0`` to ``d4``
+     - input, logic
+     - pedestal code, ``d4`` the most significant bit
+   * - ``q``
+     - output, logic
+     - comparator decision, high when the pedestal is too large
+
+.. list-table:: ``channel_control``
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - 1 MHz within 5 %; may stop during integration, and runs from two cycles before ``frame`` rises until the
+       reset window ends
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``frame``
+     - input
+     - a rising edge starts a frame; synchronised inside; ignored until the trim is done
+   * - ``q``
+     - input
+     - comparator decision, read in the strobe cycle
+   * - ``az``, ``hold``, ``rst``, ``track``, ``cmp_clk``
+     - output
+     - switch phases and comparator strobe, each from a register
+   * - ``code[4:0]``
+     - output
+     - pedestal code to ``d4`` .. ``d0``
+   * - ``trim_done``
+     - output
+     - high once the start-up search has ended
+
+Operation
+---------
+
+Frames
+^^^^^^
+
+Each frame opens with a 10 us window of 2 empty, 4 auto-zero, 1 gap and 3 reset cycles of the 1 MHz clock, and
+then integrates until the next rising edge of ``frame``. The empty phase shorts Cf with S3 open, so the OTA itself
+removes the last ramp's charge. In auto-zero, ``pd`` is held at ``vref`` through S2 and S3 while Saux and Sr
+sample the OTA output onto Ch and ``vref`` onto Cr, and the auxiliary pair nulls the OTA's offset. Sp samples the
+code's DAC tap onto Cp from the end of auto-zero to the start of the reset, and ``vp`` is then held for the whole
+frame. The reset shorts Cf with the OTA in unity gain, so every ramp starts at ``vref`` plus the residual offset.
+During integration S3 holds the T-switch's middle node at ``vref``, so S2 has only the offset across it.
+
+.. list-table:: Phases (S1 = ``rst``, S2 = ``hold`` or ``rst``, S3 = not ``rst``, Saux = Sr = ``az``, Sp = ``track``)
+   :header-rows: 1
+
+   * - Phase
+     - ``az``
+     - ``hold``
+     - ``rst``
+     - ``track``
+     - DAC tap
+     - Cycles
+   * - empty
+     - 0
+     - 0
+     - 1
+     - 1
+     - code
+     - 2
+   * - auto-zero
+     - 1
+     - 1
+     - 0
+     - 1
+     - centre
+     - 4
+   * - gap
+     - 0
+     - 0
+     - 0
+     - 1
+     - code
+     - 1
+   * - reset
+     - 0
+     - 0
+     - 1
+     - 0
+     - code
+     - 3
+   * - integrate
+     - 0
+     - 0
+     - 0
+     - 0
+     - code
+     - until ``frame``
+   * - trial gap
+     - 0
+     - 1
+     - 0
+     - 1
+     - trial code
+     - 1
+   * - trial evaluate
+     - 0
+     - 1
+     - 0
+     - 0
+     - trial code
+     - 24, then one ``cmp_clk`` cycle
+
+The gate drivers in ``switches`` break before they make, so S1 and S3 do not conduct together once the supply is
+up (see Limitations).
+
+.. image:: frames.png
+   :alt: the channel output over start-up, trim and two frames, and the 10 us window that opens a frame
+
+Start-up trim
+^^^^^^^^^^^^^
+
+After ``rst_n`` rises, the logic waits 256 cycles for the bias and ``vref`` to settle and runs ten auto-zero
+passes with no decision, so Ch, Cr and the ``vref`` buffer have settled from their first charge. It then runs
+five trials, most significant bit first. Each trial is an empty phase, an auto-zero, a one-cycle trial gap in which
+Sp takes the trial code's tap, and 24 cycles in which the OTA runs open loop with ``pd`` held at ``vref``, so its
+output leaves the auto-zero level held on ``h`` at a rate set by the sign of the residual offset plus the pedestal.
+The comparator reads the OTA output against ``h``, and the bit is kept when ``q`` is low. Code k puts the pedestal
+at (k - 15.5) x 0.2 mV at the OTA input. Frames requested before ``trim_done`` rises are ignored.
+
+.. image:: trim-search.png
+   :alt: the OTA output against h during the five trials, and the code
+
+Electrical characteristics
+--------------------------
+
+The corners are those of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 70 C
+     - low
+
+FIGURES_TABLE
+
+Noise
+^^^^^
+
+The output noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient run. It is .noise of the channel in integration, with ``vp``, ``vr`` and ``h`` held at their sampled
+levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus the terms that .noise cannot give.
+
+NOISE_TABLE
+
+.. image:: noise-density.png
+   :alt: output noise density in integration and the double-sampling weight
+
+Stability
+^^^^^^^^^
+
+Three loops close around the OTA output, in auto-zero, in reset and in integration, and the ``vref`` buffer is a
+fourth. Each loop is broken at its output by double injection, with the loads of the next stage in place.
+
+.. image:: loop-gain.png
+   :alt: loop gain and phase of the four loops
+
+MODEL_SECTION
+
+Trim logic
+----------
+
+``channel_control`` holds a two-stage synchroniser on ``frame``, the frame sequencer and the trim search, 47
+registers in all, and every output comes from a register, so no decoding glitch reaches a gate driver. The
+testbench in ``tb/`` places the logic around a behavioural channel whose comparator decides, at the rise of
+``cmp_clk``, on the sign of a set input offset plus the pedestal that Cp held when ``track`` fell, with S1 and S3
+driven through break-before-make drivers. It trims 102 offsets at each of the slowest and the fastest allowed clock
+(0.95 and 1.05 MHz): the middle and both edges of every code's step, and offsets beyond the DAC's span, which give
+codes 0 and 31. Every cycle's output levels are matched against the phase table with their lengths, frame requests
+during the settling, the priming passes and a trial are ignored, a request in the last strobe is served once the
+trim is done, and eight frames follow the trim with the clock stopped low and high during integration. The reset
+test counts output bits that are unknown at any clock edge after ``rst_n`` rises.
+
+``channel_control`` is placed and routed by the stock OpenROAD flow on sky130hd (``flow/run.sh``), from the
+SystemVerilog through Yosys's slang front end. The routed design is extracted again and timed at ss_100C_1v60 with
+maximum RC and at ff_n40C_1v95 with minimum RC, with a derate of 5 % on cells and nets and the clock at 952 ns,
+the fastest period allowed. ``q`` arrives half a cycle after the clock edge, every output settles within a fifth
+of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to 10 ns without a hold check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 14 30
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - Failed checks of the logic bench, 206 trims and 18 frames
+     - 0
+     - 0
+     - ``sh tb/run.sh`` (bench ``logic``)
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     - ``sh tb/run.sh`` (bench ``logic``)
+   * - Trial evaluation at 1.05 MHz (us)
+     - at least 22
+     - 22.86
+     - 24 cycles, checked by the logic bench
+   * - Worst setup slack, both corners (ns)
+     - at least 0
+     - 8.451
+     - ``sh flow/run.sh`` (bench ``flow``)
+   * - Worst hold slack, both corners (ns)
+     - at least 0
+     - 0.148
+     - ``sh flow/run.sh`` (bench ``flow``)
+   * - Detailed-route violations
+     - 0
+     - 0
+     - ``sh flow/run.sh`` (bench ``flow``)
+   * - Cells, cell area and die area
+     -
+     - 202 cells, 2,461 um2 in a 5,797 um2 die
+     - ``sh flow/run.sh``
+
+The worst setup slack is that of the 10 ns bound on ``rst_n``, and the clocked paths have about 187 ns of slack at
+the slow corner. The planted fault ``short_evaluate`` shortens a trial's evaluate phase to 23 cycles (21.9 us at
+1.05 MHz), and the logic bench counts 1545 failures on it.
+
+.. image:: flow-layout.png
+   :alt: the routed trim logic
+
+
+Layout
+------
+
+``layout/core.py`` draws ``ota`` and ``switches`` as two cells, and a top cell ``core`` places the switches above
+the OTA and joins their shared nets. In ``ota`` the main pair, the nulling pair, the folding cascodes and the
+mirror load are interdigitated in common centroid with dummies at the row ends, the main pair has its own guard
+ring, and the ten Cc units sit below the rows. In ``switches`` S1, S2 and S3 share one isolated p-well in deep
+n-well, Sp has its own, and Cf sits at the corner nearest the ``pd`` wiring with its bottom plate on the OTA
+output. ``signoff run signoff/core.toml`` finds no DRC error in Magic or KLayout and an LVS match for both cells.
+``ota`` covers 32,530 um2 and ``switches`` 17,704 um2.
+
+.. image:: core-layout.png
+   :alt: the drawn core, switches above the OTA
+
+Limitations
+-----------
+
+LIMITATIONS
