@@ -63,6 +63,8 @@ let conducting = v(xdut.vref) + 0.2
 let both = (v(xdut.xcore.xswitches.g1) gt conducting) * (v(xdut.xcore.xswitches.g3) gt conducting)
 meas tran overlap_time integ both from=0 to=32.7m
 let overlap_ns = 1e9 * overlap_time
+meas tran overlap_powered integ both from=12u to=32.7m
+let overlap_powered_ns = 1e9 * overlap_powered
 
 * vref at the first trim decision against its value after the trim
 meas tran first_decision when v(cmp_clk)=0.9 rise=1
@@ -83,7 +85,7 @@ foreach trial 1 2 3 4 5
   end
 end
 
-print gain_vps slope_error_pct offset_trim_mv idd_ua trim_code overlap_ns vref_settle_mv trial_vref_mv feedback_farad
+print gain_vps slope_error_pct offset_trim_mv idd_ua trim_code overlap_ns overlap_powered_ns vref_settle_mv trial_vref_mv feedback_farad
 
 * waveforms on a 1 us grid for the datasheet's plots
 set tranplot = $curplot

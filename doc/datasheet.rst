@@ -221,7 +221,185 @@ The corners are those of the specification:
      - 70 C
      - low
 
-FIGURES_TABLE
+.. list-table:: Figures of the channel
+   :header-rows: 1
+   :widths: 34 16 8 8 8 10 16
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Bench
+   * - Integration gain at 2 pA, channel output (V/s)
+     - 1.9 to 2.1 at tt, 1.69 to 2.39
+     - 1.969
+     - 1.751
+     - 2.227
+     - extracted
+     - ``channel``
+   * - Slope against 1/C of Cf as drawn, 20 ms window (%)
+     - -5 to 5
+     - -1.05
+     - -1.12
+     - -1.18
+     - extracted
+     - ``channel``
+   * - Input offset after the start-up trim (mV)
+     - -0.5 to 0.5 (stretch -0.2 to 0.2)
+     - -0.150
+     - -0.102
+     - -0.186
+     - extracted
+     - ``channel``
+   * - Input offset after trim, worst of 10 mismatch samples (mV)
+     - -0.5 to 0.5
+     - -0.18
+     -
+     -
+     - extracted
+     - ``trim``
+   * - Input offset after auto-zero, 3 sigma of 30 samples (mV)
+     - 3
+     - 0.64
+     - 0.96 (1)
+     -
+     - extracted
+     - ``offset``
+   * - Reset-switch leakage into ``pd``, 0.5 V across the switch (fA)
+     - 50
+     - 0.045
+     - 0.0035
+     - 4.19
+     - extracted
+     - ``leakage`` (``signoff/core.toml``)
+   * - Output noise, zero photocurrent, 250 ms double sampling (uV rms)
+     - 300
+     - 150
+     - 137
+     - 227
+     - extracted
+     - ``noise``
+   * - Phase margin, auto-zero (deg)
+     - 60
+     - 89.9
+     - 87.4
+     - 89.8
+     - extracted
+     - ``stability``
+   * - Phase margin, reset (deg)
+     - 60
+     - 84.5
+     - 82.5
+     - 84.3
+     - extracted
+     - ``stability``
+   * - Phase margin, integrate (deg)
+     - 60
+     - 87.8
+     - 88.1
+     - 87.6
+     - extracted
+     - ``stability``
+   * - Phase margin of the ``vref`` buffer, worst load (deg)
+     - 60
+     - 67.7
+     - 67.3
+     - 68.3
+     - schematic
+     - ``vref``
+   * - Output impedance of ``vref``, 1 Hz to 1 MHz (kOhm)
+     - 3
+     - 1.91
+     - 2.21
+     - 1.68
+     - schematic
+     - ``vref``
+   * - Output span after the follower (V)
+     - at least 0.5
+     - 0.87
+     - 0.71
+     - 1.01
+     - extracted
+     - ``swing``
+   * - Supply current during integration (uA)
+     - 40 at tt
+     - 37.0
+     -
+     -
+     - extracted
+     - ``channel``
+   * - Bias start-up after a 10 us supply ramp (us)
+     - 100
+     - 18.1
+     - 16.4
+     - 15.3
+     - schematic
+     - ``startup``
+   * - ``vref`` within 1 mV after a 10 us supply ramp (us)
+     - 200
+     - 125
+     - 145
+     - 106
+     - schematic
+     - ``startup``
+   * - ``vref`` when Sp opens against 1 ms later, worst of 30 samples (mV)
+     - 0.1
+     - 0.003
+     -
+     -
+     - extracted
+     - ``offset``
+   * - ``vref`` movement during a trial, worst of five (mV)
+     - 0.05
+     - 0.015
+     - 0.030
+     - 0.018
+     - extracted
+     - ``channel``
+   * - DAC span, code 0 to 31 (mV)
+     - 5.89 to 6.51
+     - 6.21
+     - 6.02
+     - 6.41
+     - schematic
+     - ``dac``
+   * - DAC ladder top against ``vref`` (mV)
+     - 3.04 to 3.36
+     - 3.20
+     - 3.08
+     - 3.32
+     - schematic
+     - ``dac``
+   * - DAC ladder bottom against ``vref`` (mV)
+     - -3.36 to -3.04
+     - -3.21
+     - -3.14
+     - -3.29
+     - schematic
+     - ``dac``
+   * - Final trim code
+     -
+     - 15
+     - 15
+     - 15
+     - extracted
+     - ``channel``
+   * - Time with S1 and S3 both conducting, whole run (ns)
+     - 0
+     - 1058
+     - 1383
+     - 1111
+     - extracted
+     - ``channel``, missed (2)
+
+(1) From ``signoff sim signoff/channel.toml offset --corner ss_cold``, outside CI. (2) See Limitations.
+
+The limits are the specification's, and the rows on ``vref``, the DAC, the trial, the trim under mismatch and the
+switch overlap are the project's own. The specification holds the typical gain and the supply current at tt only.
+The benches are those of ``signoff/channel.toml``: each runs its deck in ``benches/`` at every corner, and the
+mismatch rows run 30 or 10 samples with fixed seeds at tt.
 
 Noise
 ^^^^^
@@ -230,7 +408,54 @@ The output noise is an estimate, because ngspice has no periodic noise analysis 
 transient run. It is .noise of the channel in integration, with ``vp``, ``vr`` and ``h`` held at their sampled
 levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus the terms that .noise cannot give.
 
-NOISE_TABLE
+.. list-table:: Output noise terms (uV rms), extracted, bench ``noise``
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA
+     - 112
+     - 100
+     - 131
+   * - follower
+     - 67
+     - 63
+     - 74
+   * - bias and ``vref``
+     - 33
+     - 32
+     - 54
+   * - trim DAC, comparator, switches and the core's well junctions
+     - under 0.2
+     - under 0.1
+     - under 0.2
+   * - all devices in .noise
+     - 135
+     - 122
+     - 160
+   * - kT/C of the next stage's two samples on 2 pF
+     - 64
+     - 61
+     - 69
+   * - shot noise of the zero-bias diffusion on ``pd`` (S2)
+     - 11
+     - 2
+     - 135
+   * - shot noise of the zero-bias diffusion on ``vp`` (Sp), through Cp's relaxation
+     - 5
+     - 1
+     - 56
+   * - total
+     - 150
+     - 137
+     - 227
+
+The kT/C of Cp, Cr and Ch is frozen with the held nodes and cancels in the double sampling, except where a held
+node relaxes within the frame, which the ``vp`` term counts. Photocurrent shot noise is excluded, as the
+specification states.
 
 .. image:: noise-density.png
    :alt: output noise density in integration and the double-sampling weight
@@ -328,4 +553,17 @@ output. ``signoff run signoff/core.toml`` finds no DRC error in Magic or KLayout
 Limitations
 -----------
 
-LIMITATIONS
+The break-before-make drivers of S1 and S3 cannot switch while the supply ramps below about 0.6 V, and ``g1``
+and ``g3`` then both follow about half the supply, above the level of ``vref`` + 0.2 V at which the project's own
+row counts a switch as conducting while ``vref`` is still at ground. The row ``switch_overlap`` reads 1058, 1383
+and 1111 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
+supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
+
+The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
+ngspice has no periodic noise analysis. The bias, the DAC, the comparator and the follower are simulated from
+their schematics with estimated wire loads, and only the OTA and the switches are drawn.
+
+At the six crossings of process, supply, temperature and passives that ``make crossings`` runs outside CI
+(``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp and the two rows that the
+specification states at tt only: the typical gain (1.75 to 2.23 V/s at the slow and fast crossings) and the supply
+current (up to 45.0 uA at ff, 1.62 V, 70 C).
