@@ -2,6 +2,7 @@
 """Writes the inputs of the measurement tests, wrdata and raw files, into one folder."""
 
 import argparse
+import json
 import math
 import struct
 from pathlib import Path
@@ -117,6 +118,71 @@ def main():
     (OUT / "garbled.txt").write_text("# written by tests/cases/make_cases.py: a row with a word in it\n"
                                       "0.0 1.0 0.0 0.0\n1.0e-3 not-a-number 1.0e-3 0.0\n")
     print("garbled.txt: a row with a word in it")
+
+    model_cases()
+
+
+def model_parameters(**changes):
+    """Parameters of an ideal channel with round numbers: 1 pF feedback, 0.4 pF more on pd, so a noise gain of 3.4,
+    a follower gain of 0.98 and no leakage."""
+    levels = [0.7, 1.0, 1.3, 1.6]
+    values = {
+        "feedback": 1e-12, "pd_other": 0.4e-12, "hold": 6e-12, "reference": 6e-12, "pedestal": 4e-12,
+        "coupling_h": 0.0, "coupling_vr": 0.0, "coupling_vp": 0.0,
+        "ota_levels": levels, "ota_gain": [1e12] * 4, "aux_gain": 1e11, "ota_offset": 0.0, "ota_unity": 1e6,
+        "follower_levels": levels, "follower_gain": [0.98] * 4, "follower_start": 0.2,
+        "leak_levels": levels, "leak_pd": [0.0] * 4, "leak_h": [0.0] * 4, "leak_vr": [0.0] * 4, "leak_vp": [0.0] * 4,
+        "injection_vp": 0.0, "injection_aux": 0.0,
+        "ota_white": 1e-15, "ota_flicker": 1e-11, "ota_exponent": 1.0,
+        "follower_white": 4e-15, "follower_flicker": 1e-11, "follower_exponent": 1.0, "follower_bandwidth": 4e5,
+        "conductance_pd": 1e-14, "conductance_vp": 2e-14, "vref": 0.7, "celsius": 27.0,
+    }
+    values.update(changes)
+    return values
+
+
+def model_cases():
+    (OUT / "model_ideal.json").write_text(json.dumps(model_parameters()) + "\n")
+    print("model_ideal.json: model parameters of an ideal channel, 1 pF and a follower gain of 0.98")
+    missing = model_parameters()
+    del missing["hold"]
+    (OUT / "model_missing.json").write_text(json.dumps(missing) + "\n")
+    print("model_missing.json: the same without the capacitance on h")
+    (OUT / "model_garbled.json").write_text(json.dumps(model_parameters(feedback="1 pF")) + "\n")
+    print("model_garbled.json: the feedback capacitance as words")
+    (OUT / "model_cut.json").write_text(json.dumps(model_parameters())[:200] + "\n")
+    print("model_cut.json: the first 200 characters of model_ideal.json")
+
+    # a netlist in the form that signoff hands to a command bench: an extracted switches cell and another cell
+    mim = "sky130_fd_pr__cap_mim_m3_1"
+    netlist = [
+        "* cells of a test case written by tests/cases/make_cases.py",
+        ".subckt ota vdd vss inp inn azp azn out ib",
+        f"X7 out vss {mim} l=22.2 w=22.2",
+        f"X8 pd out {mim} l=30 w=30",
+        ".ends",
+        ".subckt switches vdd vss out pd h vr vref tap vp az hold rst track",
+        f"X18 pd out {mim} l=22.2 w=22.2",
+        f"X19 out pd {mim} l=5 w=4",
+        "+ m=2",
+        f"X8 h vss {mim} l=22.2 w=22.2",
+        "Cw196 out pd 5.9f",
+        "Cw197 pd out 1e-16",
+        "Cw146 h out 6.5e-15",
+        ".ends",
+    ]
+    (OUT / "netlist_switches.spice").write_text("\n".join(netlist) + "\n")
+    print("netlist_switches.spice: cf as 22.2 x 22.2 um plus two 4 x 5 um, and 6 fF of coupling, in switches")
+    (OUT / "netlist_no_cf.spice").write_text("\n".join(line for line in netlist if "pd out" not in line and "out pd" not in line) + "\n")
+    print("netlist_no_cf.spice: the same without any device between out and pd")
+
+    # noise spectra as ngspice's wrdata writes them, in V/sqrt(Hz)
+    grid = log_grid(1e-2, 1e7, 20)
+    rows = [(f, math.sqrt((4e-15 + 1e-11 / f ** 0.9) / (1 + (f / 3e5) ** 2))) for f in grid]
+    (OUT / "spectrum_follower.txt").write_text("".join(f" {f:.8e}  {v:.8e} \n" for f, v in rows))
+    print("spectrum_follower.txt: 4e-15 V^2/Hz white and 1e-11 / f^0.9 through a pole at 300 kHz")
+    (OUT / "spectrum_garbled.txt").write_text("".join(f" {f:.8e}  {v:.8e} \n" for f, v in rows[:20]) + " 1e3 nan-value\n")
+    print("spectrum_garbled.txt: 20 rows of the same and a row with a word in it")
 
 
 if __name__ == "__main__":
