@@ -1,0 +1,90 @@
+leakage into pd, h, vr and vp in integrate with out at each level, their capacitance and conductance, and cf's mim
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/core.spice
+
+vsup vdd 0 {vdd}
+xbias vdd 0 vref ib_ota ib_fol ib_dac bias
+xdac vdd 0 vref ib_dac 0 0 0 0 vdd vdd tap_dac trim_dac
+xfollower vdd 0 out follower_out ib_fol follower
+cfollower follower_out 0 10p
+
+* integrate: az, hold, rst and track low, every held node at its level against vref
+xcore vdd 0 pd out tap vref h 0 0 0 0 ib_ota core
+vout out vref dc 0 ac 0
+vpd pd vref dc @PD@ ac 0
+vh h vref dc @H@ ac 0
+vvr xcore.vr vref dc @VR@ ac 0
+vvp xcore.vp vref dc @VP@ ac 0
+vtap tap vref dc @VP@
+
+* the feedback capacitor's mim device alone
+@MIM@
+
+.control
+set num_threads=1
+* abstol and vntol are tightened because the default 1 pA tolerance is far above the currents taken here
+option abstol=1e-20 vntol=1e-9 klu
+foreach shift @SHIFTS@
+  alter vout dc=$shift
+  op
+  let level = v(out)
+  let into_pd = i(vpd)
+  let into_h = i(vh)
+  let into_vr = i(vvr)
+  let into_vp = i(vvp)
+  echo "held_row $&level $&into_pd $&into_h $&into_vr $&into_vp"
+  destroy all
+end
+
+* dc conductance of pd and vp from 1 mV about their levels, with tap and m where they are
+alter vout dc=0
+alter vpd dc=@PD_ABOVE@
+op
+let into = i(vpd)
+set above = "$&into"
+destroy all
+alter vpd dc=@PD_BELOW@
+op
+let conductance = (i(vpd) - $above) / 1m
+echo "conductance vpd $&conductance"
+destroy all
+alter vpd dc=@PD@
+
+alter vvp dc=@VP_ABOVE@
+op
+let into = i(vvp)
+set above = "$&into"
+destroy all
+alter vvp dc=@VP_BELOW@
+op
+let conductance = (i(vvp) - $above) / 1m
+echo "conductance vvp $&conductance"
+destroy all
+alter vvp dc=@VP@
+
+* capacitance on each held node, and from out to it
+foreach node vpd vh vvr vvp
+  alter $node ac=1
+  ac lin 1 10 10
+  let admittance = -i($node)
+  let capacitance = imag(admittance) / (2 * pi * 10)
+  echo "capacitance $node $&capacitance"
+  alter $node ac=0
+  destroy all
+end
+alter vout ac=1
+ac lin 1 10 10
+foreach node vpd vh vvr vvp
+  let coupling = imag(i($node)) / (2 * pi * 10)
+  echo "coupling $node $&coupling"
+end
+alter vout ac=0
+destroy all
+
+ac lin 1 10 10
+@MIM_MEASURE@
+echo "deck_done"
+.endc
+.end
