@@ -210,21 +210,28 @@ def ramp_rate(p, current, level):
 
 
 def frame(p, photocurrent, duration=None, steps=2000, start=None, dark=True):
-    """Times, integrator output and channel output over one frame (RK4 on the ramp rate), from vref or start."""
+    """Times, integrator output and channel output over one frame, from vref or start.
+
+    The ramp rate depends on the level alone, so it is tabulated once on a fine grid of levels and RK4 steps
+    through the table.
+    """
     duration = p.frame if duration is None else duration
     current = photocurrent + (p.dark if dark else 0.0)
     if duration <= 0 or steps < 1:
         raise ParameterError("a frame needs a positive duration and at least one step")
     level = p.vref if start is None else start
+    tables = p.ota_levels + p.follower_levels + p.leak_levels
+    grid = np.linspace(min(min(tables), level) - 0.2, max(max(tables), level) + 0.05, 8001)
+    rates = ramp_rate(p, current, grid)
     step = duration / steps
     times = np.linspace(0.0, duration, steps + 1)
     levels = np.empty(steps + 1)
     levels[0] = level
     for index in range(steps):
-        k1 = ramp_rate(p, current, level)
-        k2 = ramp_rate(p, current, level + step * k1 / 2)
-        k3 = ramp_rate(p, current, level + step * k2 / 2)
-        k4 = ramp_rate(p, current, level + step * k3)
+        k1 = np.interp(level, grid, rates)
+        k2 = np.interp(level + step * k1 / 2, grid, rates)
+        k3 = np.interp(level + step * k2 / 2, grid, rates)
+        k4 = np.interp(level + step * k3, grid, rates)
         level = level + step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
         levels[index + 1] = level
     return times, levels, follower_output(p, levels)
