@@ -107,6 +107,9 @@ class Parameters:
             for column in columns:
                 if len(getattr(self, column)) != len(levels):
                     raise ParameterError(f"{column} needs one value for each of {table}_levels")
+        if self.dac_codes != int(self.dac_codes) or self.dac_codes < 2:
+            raise ParameterError("dac_codes must be a whole number of at least 2")
+        object.__setattr__(self, "dac_codes", int(self.dac_codes))
         if min(self.ota_gain) < 0 or min(self.follower_gain) <= 0:
             raise ParameterError("the OTA's gain cannot be negative, and the follower's must be positive")
 

@@ -211,8 +211,8 @@ def page(p, parameters_path, bench_command, table, slope, offset_dark, offset_li
         "---------",
         "",
         "Each current runs a full frame from the reset. The ramp leaves its span where its incremental slope first",
-        f"differs by more than {100 * SPAN_BAND:g} % from its value at the start of the frame, which is the swing row's",
-        "criterion. The deviation is taken from the straight line fitted to the currents that stay within the span",
+        f"differs by more than {100 * SPAN_BAND:g} % from its value at the start of the frame, as the swing row takes it.",
+        "The deviation is taken from the straight line fitted to the currents that stay within the span",
         f"({1e-12 * slope:.5g} V/pA over the frame).",
         "",
     ]
@@ -231,9 +231,8 @@ def page(p, parameters_path, bench_command, table, slope, offset_dark, offset_li
     missed = [row for row in table if row["leaves"] is not None]
     if missed:
         names = ", ".join(f"{1e12 * row['current']:g}" for row in missed)
-        lines += [f"At {names} pA the output leaves its span "
-                  "before the frame ends, so these currents fail the full-frame ramp and stop at the top of the range.",
-                  ""]
+        lines += [f"At {names} pA the output leaves its span before the frame ends, so a full frame fails at these",
+                  "currents, and the output stops at the top of the OTA's range.", ""]
     lines += [".. image:: records-linearity.png", "", "Offset drift", "------------", "",
               "The input offset after the trim moves through the frame as vp, h and vr take the leakage of their",
               "switches and the share of the ramp that couples onto them. The output drift is the leakage alone, with",

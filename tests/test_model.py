@@ -144,7 +144,7 @@ def test_a_missing_or_garbled_parameter_file_fails(name):
 
 @pytest.mark.parametrize("change", [
     {"hold": -6e-12}, {"feedback": float("nan")}, {"ota_levels": (0.7, 1.0, 0.9, 1.6)}, {"leak_pd": (0.0,) * 3},
-    {"follower_gain": (0.98, 0.98, 0.0, 0.98)}, {"vref": True}, {"ota_gain": 5.0}])
+    {"follower_gain": (0.98, 0.98, 0.0, 0.98)}, {"vref": True}, {"ota_gain": 5.0}, {"dac_codes": 31.5}])
 def test_parameters_out_of_range_fail(change):
     values = json.loads((CASES / "model_ideal.json").read_text())
     values.update(change)
