@@ -48,3 +48,11 @@ crossings: deps rtl layout
 
 clean:
 	rm -rf build
+
+# outside CI: the model's records over full frames, on the parameters of a model bench run at tt
+.PHONY: records
+records: deps rtl layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir matplotlib
+	rm -rf build/signoff/records
+	signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/signoff/records
+	$(PYTHON) model/records.py --parameters build/signoff/records/spec/model/tt/parameters.json --out doc

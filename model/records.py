@@ -130,6 +130,25 @@ def noise_draws(p, frames=FRAMES, seed=SEED):
 
 # page
 
+def bench_figures(path, names=("frame_slope_vps", "model_slope_vps", "slope_diff_pct")):
+    """Figures that the bench printed as 'name = number' into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise channel.ParameterError(f"{path} does not exist")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, text = line.partition(" = ")
+        if equals and name in names:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise channel.ParameterError(f"{path}: {line!r} does not end in a number") from None
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise channel.ParameterError(f"{path} gives no {', '.join(missing)}")
+    return found
+
+
 def plots(p, table, total, rms, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -170,7 +189,8 @@ def table_rst(header, rows):
     return "\n".join([rule, line(header), rule, *map(line, rows), rule])
 
 
-def page(p, parameters_path, bench_command, table, slope, offset_dark, offset_lit, output_leak, draws, frames, seed):
+def page(p, parameters_path, bench_command, bench, table, slope, offset_dark, offset_lit, output_leak, draws, frames,
+         seed):
     kt_terms = channel.noise_terms(p)
     rms = channel.noise(p)
     total = sum(draws.values())
@@ -183,8 +203,10 @@ def page(p, parameters_path, bench_command, table, slope, offset_dark, offset_li
         "",
         "These records follow the channel over full 250 ms frames with the model of `model/channel.py`, which is",
         "too long a run for the transistors. The model's parameters come from the block simulations of the model",
-        "bench at tt (1.8 V, 27 C) on the extracted core, where the model's slope agrees with the bench's own",
-        "transistor frame. The page and its plots were made by::",
+        "bench at tt (1.8 V, 27 C) on the extracted core. In the same run the bench's transistor frame ramped at",
+        f"{bench['frame_slope_vps']:.4f} V/s over its 10 ms window and the model at {bench['model_slope_vps']:.4f} V/s, "
+        f"{bench['slope_diff_pct']:+.3f} % apart.",
+        "The page and its plots were made by::",
         "",
         f"    {bench_command}",
         f"    python3 model/records.py --parameters {parameters_path} --out doc",
@@ -255,6 +277,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters", required=True, type=Path, help="parameters.json of a model bench run")
     parser.add_argument("--out", required=True, type=Path, help="folder for records.rst and its plots")
+    parser.add_argument("--log", type=Path, help="the bench's printed figures (default: command.log beside the "
+                        "parameters)")
     parser.add_argument("--bench-command", default="signoff sim signoff/channel.toml model --corner tt --samples 0 "
                         "--out build/signoff/records", help="the command that made the parameters, for the page")
     parser.add_argument("--frames", type=int, default=FRAMES)
@@ -263,6 +287,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         p = channel.load(args.parameters)
+        bench = bench_figures(args.log or args.parameters.parent / "command.log")
         if p.celsius != 27:
             raise channel.ParameterError(f"{args.parameters} is from {p.celsius:g} C, not from tt at 27 C")
         table, slope, _ = linearity(p)
@@ -270,7 +295,7 @@ def main(argv=None):
         offset_lit = offset_over_frame(p, 2e-12)
         output_leak = output_drift(p)
         draws = noise_draws(p, args.frames, args.seed)
-        text, total, rms = page(p, args.parameters, args.bench_command, table, slope, offset_dark, offset_lit,
+        text, total, rms = page(p, args.parameters, args.bench_command, bench, table, slope, offset_dark, offset_lit,
                                 output_leak, draws, args.frames, args.seed)
     except channel.ParameterError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -152,6 +152,11 @@ def model_cases():
     print("model_garbled.json: the feedback capacitance as words")
     (OUT / "model_cut.json").write_text(json.dumps(model_parameters())[:200] + "\n")
     print("model_cut.json: the first 200 characters of model_ideal.json")
+    (OUT / "model_bench.log").write_text("frame_slope_vps = 1.96\nmodel_slope_vps = 1.95\nslope_diff_pct = -0.51\n"
+                                         "gain_vps = 1.97\n")
+    print("model_bench.log: figures as the model bench prints them")
+    (OUT / "model_bench_cut.log").write_text("frame_slope_vps = 1.96\nmodel_slope_vps = 1.95\n")
+    print("model_bench_cut.log: the same without the slope difference")
 
     # a netlist in the form that signoff hands to a command bench: an extracted switches cell and another cell
     mim = "sky130_fd_pr__cap_mim_m3_1"
