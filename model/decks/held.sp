@@ -24,8 +24,9 @@ vtap tap vref dc @VP@
 
 .control
 set num_threads=1
-* abstol and vntol are tightened because the default 1 pA tolerance is far above the currents taken here
-option abstol=1e-20 vntol=1e-9 klu
+* abstol and vntol are tightened because the default 1 pA tolerance is far above the currents taken here, and
+* reltol because at its default an operating point now and then lands a few hundred attoamperes off
+option abstol=1e-20 vntol=1e-9 reltol=1e-6 klu
 foreach shift @SHIFTS@
   alter vout dc=$shift
   op
