@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
 CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
 
-.PHONY: all deps tables rtl layout sim logic pytest test crossings plots flow flow-plot clean
+.PHONY: all deps tables rtl layout sim logic pytest test crossings plots records flow flow-plot clean
 
 all: tables rtl layout
 
@@ -66,6 +66,12 @@ $(FLOW_GDS): $(RTL) flow/config.mk flow/channel_control.sdc flow/run.sh flow/tim
 
 flow-plot: $(FLOW_GDS)
 	$${PYTHON_EXE:-$(PYTHON)} flow/picture.py --gds $(FLOW_GDS) --out doc/flow-layout.png
+
+# outside CI: the model's records over full frames, on the parameters of a model bench run at tt
+records: deps rtl layout
+	rm -rf build/signoff/records
+	signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/signoff/records
+	$(PYTHON) model/records.py --parameters build/signoff/records/spec/model/tt/parameters.json --out doc
 
 clean:
 	rm -rf build
