@@ -51,7 +51,9 @@ crossings: deps rtl layout
 
 # outside CI: the datasheet's plots from one run of the benches at tt
 plots: deps rtl layout flow-plot
-	signoff sim signoff/channel.toml channel stability vref noise --corner tt --samples 0 -j 4 --out build/plots
+	rm -rf build/plots
+	@# a row still pending ends the run with 1, while the plots need only its data, which plots.py checks
+	-signoff sim signoff/channel.toml channel stability vref noise --corner tt --samples 0 -j 4 --out build/plots
 	$(PYTHON) benches/plots.py build/plots/spec --out doc
 	$$PYTHON_EXE layout/picture.py --gds build/layout/core.gds --out doc/core-layout.png
 

@@ -469,7 +469,75 @@ fourth. Each loop is broken at its output by double injection, with the loads of
 .. image:: loop-gain.png
    :alt: loop gain and phase of the four loops
 
-MODEL_SECTION
+Model
+-----
+
+``model/channel.py`` follows one 250 ms frame by its equations. The ramp is I/C through the OTA's finite loop
+gain at the noise gain 1 + (Cpd + Cin)/Cf and through the follower's gain at each level. The currents into
+``pd``, ``h``, ``vr`` and ``vp``, and the share of the ramp that couples from the OTA output onto the held nodes,
+add the drift. The residual offset is the auto-zero residual with the charge of Saux, Sr and Sp, quantised by the
+0.2 mV trim step, plus the drift. The noise is the OTA's and the follower's densities under the double-sampling
+weight, the kT/C of the next stage's two samples and the zero-bias junction terms on ``pd`` and ``vp``.
+
+The command bench ``model`` (``model/bench.py``) takes every parameter from block simulations at the corner it
+runs, on the extracted ``ota`` and ``switches`` with the schematic blocks: the OTA's open-loop gain over its output
+range, the follower's gain over its input range, the leakage, capacitance and zero-bias conductance of each held
+node, the switches' charge and the noise densities. C between the OTA output and ``pd`` is read from the extracted
+netlist, with the MIM device simulated at the corner. The bench then runs 10 ms of its own transistor frame at
+2 pA and compares its slope with the model's.
+
+.. list-table:: Model figures, ``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0``
+   :header-rows: 1
+   :widths: 46 18 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model slope against the transistor frame (%)
+     - -2 to 2
+     - -0.039
+     - -0.026
+     - -0.043
+   * - Gain at 2 pA over 250 ms (V/s)
+     - 1.9 to 2.1 at tt, 1.69 to 2.39
+     - 1.974
+     - 1.756
+     - 2.236
+   * - Slope against 1/C (%)
+     - -5 to 5
+     - -0.81
+     - -0.84
+     - -0.79
+   * - Output drift from leakage over 250 ms (uV)
+     -
+     - 0.35
+     - 0.22
+     - -0.85
+   * - Input offset after trim, end of a dark frame (mV)
+     - -0.5 to 0.5
+     - -0.173
+     - -0.149
+     - -0.004
+   * - Output noise with double sampling (uV rms)
+     - 300
+     - 154.6
+     - 140.1
+     - 241.1
+
+The model's noise leaves out the bias and ``vref`` term of the noise bench (33 uV at tt), and its OTA and follower
+terms (120 and 71 uV at tt) read above the noise bench's (112 and 67 uV), so its total is 3 to 6 % above the
+transistor estimate. Its offset leaves out
+the comparator's offset and the kicks of ``vref`` during evaluation, and is not compared with the transistors.
+The planted fault ``follower_bulk_to_vss`` ties the follower's bulk to ``vss``, which lowers the model's gain to
+1.686 V/s at tt and 1.499 V/s at ss_cold, outside the rows ``model_gain_typical`` and ``model_gain``.
+
+The records too long for the transistors come from the model at tt (``make records``, page ``doc/records.rst``).
+From 0.2 to 2 pA the output stays within ±0.061 mV of a straight line over the full frame, and from 5 pA up the
+ramp leaves its span (at 0.88 V, 178 ms into the frame at 5 pA). The input offset moves by -0.026 mV over a frame
+at 2 pA, and 20,000 seeded frames give 156.2 uV rms against the model's 154.6 uV.
+
 
 Trim logic
 ----------

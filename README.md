@@ -35,6 +35,12 @@ capacitors, are drawn, and every channel bench simulates them from their extract
 | `channel` | the analog top level |
 | `rtl/channel_control` | frame sequencer and trim search, SystemVerilog |
 | `layout/core.py` | gdstk script that draws `ota`, `switches` and the top cell `core` into `build/layout` |
+| `model/channel.py` | the channel over one frame as its equations, with parameters from block simulations |
+| `tb/` | self-checking testbench of `channel_control` around a behavioural channel, and the reset test |
+| `flow/` | the stock OpenROAD flow for `channel_control` on sky130hd, timed at its slow and fast corners |
+
+The datasheet, `doc/datasheet.rst`, gives the pins, the operation and timing, and every figure with its corner and
+its source (model, schematic or extracted).
 
 Each frame opens with a 10 us window of 2 empty, 4 auto-zero, 1 gap and 3 reset cycles of the 1 MHz clock. `track`
 is high until the reset starts, so Sp takes the code's tap onto Cp during the gap and holds it from the reset to
@@ -69,7 +75,7 @@ extracted netlists (Magic, capacitance only), and `bias`, `trim_dac`, `comparato
 schematics with estimated wire loads. The netlist column says which of the two a bench holds: "extracted" where it
 contains the drawn core, "schematic" where it holds only schematic cells. signoff prints "on the schematic" for
 every row of this configuration, because not every cell is drawn. Mismatch rows ran 30 samples (auto-zero offset,
-held `vref`) and 10 samples (trim) at tt. The model is not built.
+held `vref`) and 10 samples (trim) at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -94,7 +100,10 @@ held `vref`) and 10 samples (trim) at tt. The model is not built.
 | DAC span, code 0 to 31 (mV) | 5.89 to 6.51 | 6.21 | 6.02 | 6.41 | schematic | met |
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
 | Time with S1 and S3 both conducting, whole run (ns) | 0 | 1058 | 1383 | 1111 | extracted | missed, in `signoff/pending` |
+| The same from the release of `rst_n` after the supply ramp (ns) | 0 | 0 | 0 | 0 | extracted | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
+| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.039 | -0.026 | -0.043 | extracted | met |
+| Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.236 | model | met |
 
 The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
 and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
@@ -134,14 +143,59 @@ supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the t
 on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended
 by wider Saux and Sr, now 83.7) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
 
-Every row that is missed stands in `signoff/pending` with its figures, together with the parts that are not built
-yet: the Python model, the logic testbench and flow, the datasheet, and the model and logic faults.
+### Model
+
+`model/channel.py` follows one 250 ms frame by its equations: the ramp I/C through the OTA's finite loop gain at
+the noise gain 1 + (Cpd + Cin)/Cf and through the follower's gain at each level, the drift from the currents into
+`pd`, `h`, `vr` and `vp` and from the share of the ramp that couples onto the held nodes, the residual offset, and
+the noise terms under the double-sampling weight. The command bench `model` (`model/bench.py`) simulates the
+extracted `ota` and `switches` with the schematic blocks at the corner it runs, for the OTA's and the follower's
+gain over their range, the leakage, capacitance and zero-bias conductance of each held node, the switches' charge
+and the noise densities, and reads C between the OTA output and `pd` from the extracted netlist. It runs the model
+and 10 ms of its own transistor frame at 2 pA, and prints the slope difference with the model's figures:
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slope against 1/C (%) | -0.81 | -0.84 | -0.79 |
+| output drift from leakage over 250 ms (uV) | 0.35 | 0.22 | -0.85 |
+| input offset after trim, end of a dark frame (mV) | -0.173 | -0.149 | -0.004 |
+| output noise (uV rms) | 154.6 | 140.1 | 241.1 |
+
+The model's noise leaves out the noise bench's bias and `vref` term. The planted fault `follower_bulk_to_vss` ties
+the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.499 V/s at ss_cold, outside
+the rows `model_gain_typical` and `model_gain`. `make records` writes the model's full-frame records at tt into
+`doc/records.rst`: the output stays within 0.061 mV of a straight line from 0.2 to 2 pA and leaves its span from
+5 pA up, and 20,000 seeded frames give 156.2 uV rms against the model's 154.6 uV.
+
+### Trim logic
+
+`tb/run.sh` compiles `rtl/` and `tb/` in Icarus and runs the testbench and the reset test (bench `logic`). The
+testbench places `channel_control` around a behavioural channel whose comparator decides on the sign of a set
+offset plus the pedestal held on Cp, trims 102 offsets at each of the slowest and fastest allowed clock (every
+code's middle and both edges, and offsets beyond the span), matches every cycle's outputs against the phase table,
+checks that S1 and S3 never conduct together, ignores frame requests during the trim and serves one in its last
+strobe, and runs eight frames with the clock stopped during integration. It counts 0 failures, and the reset test
+finds 0 unknown output bits. The planted fault `short_evaluate`, a trial's evaluate phase one cycle short, gives
+1545 failures.
+
+`flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
+92 s). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at ff_n40C_1v95 with
+minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.451 ns (the 10 ns bound on
+`rst_n`), the worst hold slack 0.148 ns at the fast corner, and the detailed router leaves no violation. The
+block has 202 cells, 2,461 um2 of them, in a 5,797 um2 die.
+
+Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
+`doc/datasheet.rst`, holds the pins, the operation, every figure with its source, and the plots.
 
 ## Commands
 
     make sim        # the whole channel at tt, with the trim logic in ngspice through d_cosim
     make layout     # the drawn core into build/layout
     make crossings  # the crossings, outside CI, into doc/crossings.rst
+    make logic      # the trim logic's testbench and reset test in Icarus
+    make flow       # the trim logic through the stock OpenROAD flow into build/flow
+    make records    # the model's records at tt, outside CI, into doc/records.rst
+    make plots      # the datasheet's plots, from the benches at tt and the two layouts, into doc/
     make test       # tests, then signoff run on every configuration in signoff/, then signoff/pending
 
 Each installs what it needs that is missing from the machine. The continuous-integration entry is `.ci/run`.
