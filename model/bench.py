@@ -12,6 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import wrdata  # noqa: E402
 from model import channel  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -193,25 +195,14 @@ def node_values(output, key, nodes):
 
 def read_spectrum(path):
     """Frequencies and power densities (V^2/Hz) from a wrdata file of one noise density in V/sqrt(Hz)."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist")
-    frequency, density = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number} is not a row of numbers") from None
-        if len(values) != 2 or not all(map(math.isfinite, values)) or values[1] < 0:
-            raise BenchError(f"{path}:{number} is not a frequency and a density")
-        frequency.append(values[0])
-        density.append(values[1] ** 2)
-    if len(frequency) < 10 or any(b <= a for a, b in zip(frequency, frequency[1:])):
-        raise BenchError(f"{path} holds fewer than 10 points or frequencies that do not rise")
-    return np.array(frequency), np.array(density)
+    try:
+        columns = wrdata.read_columns(path, ["density"])
+    except wrdata.DataError as error:
+        raise BenchError(str(error)) from None
+    frequency, density = np.array(columns["scale"]), np.array(columns["density"])
+    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise BenchError(f"{path} holds fewer than 10 points, frequencies that do not rise or a negative density")
+    return frequency, density ** 2
 
 
 def fit_white_flicker(frequency, density, low, high, poles=None):
