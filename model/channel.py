@@ -269,18 +269,6 @@ def drift(p, steps=2000):
     return float(output[-1] - output[0])
 
 
-def span(p, current=100e-12, limit=0.02, steps=4000):
-    """Output span over which the incremental slope stays within limit of its start value, as the swing bench
-    takes it, and the time at which the ramp leaves it (V, s)."""
-    duration = 3 * (p.ota_levels[-1] - p.vref) * p.feedback / current
-    times, _, output = frame(p, current, duration, steps)
-    slope = np.diff(output) / np.diff(times)
-    outside = np.nonzero(np.abs(slope / slope[0] - 1) > limit)[0]
-    if len(outside) == 0:
-        raise ParameterError("the ramp never leaves its span: the OTA table does not reach the top of the range")
-    return float(output[outside[0]] - output[0]), float(times[outside[0]])
-
-
 # offset
 
 def autozero_residual(p):

@@ -77,13 +77,6 @@ def test_follower_output_integrates_its_gain(ideal):
     assert channel.follower_output(p, 1.7) == pytest.approx(0.2 + 0.9 * 0.945 + 0.1 * 0.99)
 
 
-def test_span_ends_where_the_gain_falls(ideal):
-    p = replace(ideal, ota_levels=(0.7, 1.2, 1.25, 1.3), ota_gain=(1e5, 1e5, 1e2, 1))
-    width, moment = channel.span(p)
-    assert 0.98 * 0.5 < width < 0.98 * 0.56
-    assert moment == pytest.approx(width / 0.98 * 1e-12 / 100e-12, rel=0.01)
-
-
 def test_trim_leaves_an_offset_below_zero_within_a_step(ideal):
     for residual, code in ((0.05e-3, 15), (-0.05e-3, 15), (0.25e-3, 14), (-0.25e-3, 16), (-2.95e-3, 30)):
         assert channel.trim_code(ideal, residual) == code
