@@ -15,11 +15,6 @@ from model import channel  # noqa: E402
 from model.channel import ParameterError  # noqa: E402
 
 
-@pytest.fixture
-def ideal():
-    return channel.load(CASES / "model_ideal.json")
-
-
 def test_noise_gain_counts_the_photodiode_and_the_input(ideal):
     assert channel.noise_gain(ideal) == pytest.approx(3.4)
 

@@ -13,11 +13,6 @@ sys.path.insert(0, str(ROOT))
 from model import channel, records  # noqa: E402
 
 
-@pytest.fixture
-def ideal():
-    return channel.load(CASES / "model_ideal.json")
-
-
 def test_straight_ramp_stays_within_its_span():
     times = np.linspace(0, 0.25, 1001)
     assert records.leaves_span(times, 0.2 + 2 * times) is None
