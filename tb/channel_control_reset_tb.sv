@@ -14,35 +14,10 @@ module channel_control_reset_tb;
   logic [4:0] code;
   logic s1, s2, s3, saux, sp;
 
-  channel_control dut (
-      .clk,
-      .rst_n,
-      .frame,
-      .q,
-      .az,
-      .hold,
-      .rst,
-      .track,
-      .cmp_clk,
-      .code,
-      .trim_done
-  );
+  channel_control dut (.*);
 
   // q comes from the model's latch, which powers up unknown
-  channel_model channel (
-      .az,
-      .hold,
-      .rst,
-      .track,
-      .cmp_clk,
-      .code,
-      .q,
-      .s1,
-      .s2,
-      .s3,
-      .saux,
-      .sp
-  );
+  channel_model channel (.*);
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 

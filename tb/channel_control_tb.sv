@@ -30,34 +30,9 @@ module channel_control_tb;
   logic [4:0] code;
   logic s1, s2, s3, saux, sp;
 
-  channel_control dut (
-      .clk,
-      .rst_n,
-      .frame,
-      .q,
-      .az,
-      .hold,
-      .rst,
-      .track,
-      .cmp_clk,
-      .code,
-      .trim_done
-  );
+  channel_control dut (.*);
 
-  channel_model channel (
-      .az,
-      .hold,
-      .rst,
-      .track,
-      .cmp_clk,
-      .code,
-      .q,
-      .s1,
-      .s2,
-      .s3,
-      .saux,
-      .sp
-  );
+  channel_model channel (.*);
 
   // clock, stopped by clock_run at whatever level it has
   real period_ns = SLOW_PERIOD_NS;
