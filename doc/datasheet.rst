@@ -629,7 +629,8 @@ supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the DAC, the comparator and the follower are simulated from
-their schematics with estimated wire loads, and only the OTA and the switches are drawn.
+their schematics with estimated wire loads, and only the OTA and the switches are drawn. The datasheet describes one
+channel. Four channels on one shared bias are not built yet.
 
 At the six crossings of process, supply, temperature and passives that ``make crossings`` runs outside CI
 (``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp and the two rows that the

@@ -184,7 +184,8 @@ minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 
 `rst_n`), the worst hold slack 0.148 ns at the fast corner, and the detailed router leaves no violation. The
 block has 202 cells, 2,461 um2 of them, in a 5,797 um2 die.
 
-Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
+Every row that is missed stands in `signoff/pending` with its figures and reasons, beside the four channels on one
+shared bias, which are not built yet. The datasheet,
 `doc/datasheet.rst`, holds the pins, the operation, every figure with its source, and the plots.
 
 ## Commands
