@@ -272,9 +272,9 @@ def drift(p, steps=2000):
 # offset
 
 def autozero_residual(p):
-    """Input offset after auto-zero: the main pair's offset over the aux loop gain, plus the charge that Saux,
-    Sr and Sp leave as they open (V)."""
-    return p.ota_offset / (1 + p.aux_gain) + p.injection_vp + aux_ratio(p) * p.injection_aux
+    """Input offset after auto-zero, pd - vref: the main pair's offset over the aux loop gain, plus the charge that
+    Saux, Sr and Sp leave as they open (V). The loop holds pd at vp less the offset that auto-zero leaves."""
+    return -p.ota_offset / (1 + p.aux_gain) + p.injection_vp + aux_ratio(p) * p.injection_aux
 
 
 def pedestal(p, code):

@@ -87,7 +87,7 @@ def test_trim_stops_at_the_ends_of_the_ladder(ideal):
 def test_autozero_residual_terms(ideal):
     p = replace(ideal, ota_offset=10e-3, aux_gain=999.0, ota_gain=(1e4,) * 4, injection_vp=-0.07e-3,
                 injection_aux=0.2e-3)
-    assert channel.autozero_residual(p) == pytest.approx(10e-6 - 0.07e-3 + 0.0999 * 0.2e-3)
+    assert channel.autozero_residual(p) == pytest.approx(-10e-6 - 0.07e-3 + 0.0999 * 0.2e-3)
 
 
 def test_white_noise_through_one_pole():
