@@ -46,6 +46,12 @@ def sampled_ktc(capacitance, celsius):
     return 2 * BOLTZMANN * (celsius + 273.15) / capacitance
 
 
+def relaxed_ktc(capacitance, conductance, period, celsius):
+    """Power of the difference of two samples a period apart on a held capacitor that relaxes through a
+    conductance towards a quiet level (V^2)."""
+    return sampled_ktc(capacitance, celsius) * (1 - math.exp(-conductance * period / capacitance))
+
+
 def device_totals(vectors):
     """Names of the per-device output noise densities, without the separate sources inside each device.
 
@@ -92,7 +98,7 @@ def junction_terms(junctions, frequency, transfer_pd, period, celsius):
         raise DataError("the gain from vp and the capacitance on vp must be positive")
     kt = BOLTZMANN * (celsius + 273.15)
     on_pd = cds_power(frequency, [4 * kt * g_pd * gain * gain for gain in transfer_pd], period)
-    on_vp = gain_vp * gain_vp * 2 * kt / c_vp * (1 - math.exp(-g_vp * period / c_vp))
+    on_vp = gain_vp * gain_vp * relaxed_ktc(c_vp, g_vp, period, celsius)
     return on_pd, on_vp
 
 

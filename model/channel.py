@@ -11,8 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cds_noise  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-EULER_GAMMA = 0.5772156649015329
+BOLTZMANN = cds_noise.BOLTZMANN
 
 
 class ParameterError(Exception):
@@ -216,8 +215,8 @@ def ramp_rate(p, current, level):
     return factor * static / (1 - factor * coupled)
 
 
-def frame(p, photocurrent, duration=None, steps=2000, start=None, dark=True):
-    """Times, integrator output and channel output over one frame, from vref or start.
+def frame(p, photocurrent, duration=None, steps=2000, dark=True):
+    """Times, integrator output and channel output over one frame, from vref.
 
     The ramp rate depends on the level alone, so it is tabulated once on a fine grid of levels and RK4 steps
     through the table.
@@ -226,7 +225,7 @@ def frame(p, photocurrent, duration=None, steps=2000, start=None, dark=True):
     current = photocurrent + (p.dark if dark else 0.0)
     if duration <= 0 or steps < 1:
         raise ParameterError("a frame needs a positive duration and at least one step")
-    level = p.vref if start is None else start
+    level = p.vref
     tables = p.ota_levels + p.follower_levels + p.leak_levels
     grid = np.linspace(min(min(tables), level) - 0.2, max(max(tables), level) + 0.05, 8001)
     rates = ramp_rate(p, current, grid)
@@ -338,20 +337,19 @@ def cds_flicker(coefficient, bandwidth, period, exponent=1.0, per_decade=200):
     return cds_power(frequency, density, period)
 
 
-def noise_terms(p, level=None):
-    """Output noise powers after double sampling, term by term (V^2)."""
-    level = p.vref if level is None else level
+def noise_terms(p):
+    """Output noise powers after double sampling, term by term, with the output at vref (V^2)."""
     kt = BOLTZMANN * (p.celsius + 273.15)
-    to_output = float(follower_gain(p, level))
+    to_output = float(follower_gain(p, p.vref))
     closed_loop = p.ota_unity / noise_gain(p)
     ota = (noise_gain(p) * to_output) ** 2 * (cds_white(p.ota_white, closed_loop, p.frame)
                                               + cds_flicker(p.ota_flicker, closed_loop, p.frame, p.ota_exponent))
     follower = (cds_white(p.follower_white, p.follower_bandwidth, p.frame)
                 + cds_flicker(p.follower_flicker, p.follower_bandwidth, p.frame, p.follower_exponent))
-    sampling = 2 * kt / p.sample_cap
+    sampling = cds_noise.sampled_ktc(p.sample_cap, p.celsius)
     # shot noise of the diffusion on pd is integrated on Cf; on vp it lets the held sample relax towards tap
     on_pd = 2 * kt * p.conductance_pd * p.frame / p.feedback ** 2 * to_output ** 2
-    on_vp = (noise_gain(p) * to_output) ** 2 * 2 * kt / p.pedestal * (1 - math.exp(-p.conductance_vp * p.frame / p.pedestal))
+    on_vp = (noise_gain(p) * to_output) ** 2 * cds_noise.relaxed_ktc(p.pedestal, p.conductance_vp, p.frame, p.celsius)
     return {"ota": ota, "follower": follower, "ktc": sampling, "junction_pd": on_pd, "junction_vp": on_vp}
 
 

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "build" / "cases"
+EULER_GAMMA = 0.5772156649015329
 sys.path.insert(0, str(ROOT))
 
 from model import channel  # noqa: E402
@@ -99,7 +100,7 @@ def test_white_noise_through_one_pole():
 
 
 def test_flicker_noise_grows_with_the_log_of_bandwidth_times_period():
-    expected = 2 * 1e-12 * (channel.EULER_GAMMA + math.log(2 * math.pi * 1e5 * 0.25))
+    expected = 2 * 1e-12 * (EULER_GAMMA + math.log(2 * math.pi * 1e5 * 0.25))
     assert channel.cds_flicker(1e-12, 1e5, 0.25) == pytest.approx(expected, rel=1e-3)
 
 
