@@ -64,6 +64,24 @@ def test_coupling_from_out_to_h_slows_the_ramp(ideal):
     assert channel.gain(p) == pytest.approx(channel.gain(ideal) / (1 + 3.4 * 0.1 * 0.01), rel=1e-6)
 
 
+def test_coupling_from_out_to_vp_and_vr_speeds_the_ramp(ideal):
+    onto_vp = replace(ideal, coupling_vp=4e-14)
+    onto_vr = replace(ideal, coupling_vr=6e-14)
+    assert channel.gain(onto_vp) == pytest.approx(channel.gain(ideal) / (1 - 3.4 * 0.01), rel=1e-6)
+    assert channel.gain(onto_vr) == pytest.approx(channel.gain(ideal) / (1 - 3.4 * 0.1 * 0.01), rel=1e-6)
+
+
+def test_window_slope_reads_between_its_own_ends(ideal):
+    # the follower's gain rises 0.1 per volt, so the output bends and the window's place matters
+    p = replace(ideal, follower_gain=(0.9, 0.93, 0.96, 0.99))
+
+    def output(time):
+        rise = 2.001 * time
+        return 0.9 * rise + 0.05 * rise * rise
+
+    assert channel.window_slope(p, 2e-12, 0.05, 0.1) == pytest.approx((output(0.1) - output(0.05)) / 0.05, rel=1e-6)
+
+
 def test_follower_output_integrates_its_gain(ideal):
     p = replace(ideal, follower_gain=(0.9, 0.93, 0.96, 0.99))
     assert channel.follower_output(p, 0.7) == pytest.approx(0.2)
@@ -118,6 +136,13 @@ def test_ota_noise_is_referred_through_the_noise_gain(ideal):
     bandwidth = 1e6 / 3.4
     expected = (3.4 * 0.98) ** 2 * 1e-15 * math.pi * bandwidth
     assert channel.noise_terms(p)["ota"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_ota_flicker_is_referred_through_the_noise_gain(ideal):
+    p = replace(ideal, ota_white=0.0)
+    bandwidth = 1e6 / 3.4
+    expected = (3.4 * 0.98) ** 2 * 2 * 1e-11 * (EULER_GAMMA + math.log(2 * math.pi * bandwidth * 0.25))
+    assert channel.noise_terms(p)["ota"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_saved_parameters_load_unchanged(ideal, tmp_path):

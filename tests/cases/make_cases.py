@@ -245,6 +245,75 @@ def model_cases():
     (OUT / "netlist_no_cf.spice").write_text("\n".join(line for line in netlist if "pd out" not in line and "out pd" not in line) + "\n")
     print("netlist_no_cf.spice: the same without any device between out and pd")
 
+    # stand-ins for the kit and the cells, with round values, for the model's decks
+    header = [
+        "* stand-ins for the kit, written by tests/cases/make_cases.py",
+        ".param vdd=1.8",
+        ".subckt sky130_fd_pr__model__parasitic__diode_pw2dn anode cathode area=1 perim=1",
+        ".ends",
+        ".subckt sky130_fd_pr__model__parasitic__diode_ps2dn anode cathode area=1 perim=1",
+        ".ends",
+        f".subckt {mim} top bottom w=1 l=1",
+        "c1 top bottom {2e-15 * w * l}",
+        ".ends",
+        ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0",
+        "r1 d s 100k",
+        ".ends",
+    ]
+    (OUT / "model_stub_header.spice").write_text("\n".join(header) + "\n")
+    print("model_stub_header.spice: vdd 1.8 V, open well diodes, a mim of 2 fF/um^2 and an nfet of 100 kohm")
+    cells = [
+        "* stand-ins for the cells, written by tests/cases/make_cases.py",
+        ".subckt bias vdd vss vref ib_ota ib_fol ib_dac",
+        "vref vref vss 0.7",
+        "rota ib_ota vss 1meg",
+        "rfol ib_fol vss 1meg",
+        "rdac ib_dac vss 1meg",
+        ".ends",
+        ".subckt trim_dac vdd vss vref ib d0 d1 d2 d3 d4 az tap",
+        "rtap tap vref 1k",
+        ".ends",
+        ".subckt follower vdd vss in out ib",
+        "eout source vss in vss 0.98",
+        "rout source out 10k",
+        ".ends",
+        "* gain 1000 from inp - inn less 2 mV, 100 from azp - azn, one pole at 100 kHz",
+        ".subckt ota vdd vss inp inn azp azn out ib",
+        "bgain open vss v = 0.7 + 1000 * (v(inp) - v(inn) - 2m) + 100 * (v(azp) - v(azn))",
+        "rpole open out 1meg",
+        "cpole out vss 1.59155p",
+        ".ends",
+        "* 1 pF from out to pd, 6 pF on h and vr, 4 pF on vp, couplings of 10, 20 and 5 fF from out,",
+        "* 1, 2, -3 and 4 fA into pd, h, vr and vp, 1 pS from pd to vref and 0.5 pS from vp to tap,",
+        "* switches that open at half the supply, and 1.8 V falls onto h through 6 fF and onto vp through 4 fF",
+        "* 100 ns after the injection deck's az and track fall, once the switches have opened",
+        ".subckt switches vdd vss out pd h vr vref tap vp az hold rst track",
+        "saux out h az vss switch",
+        "sr vref vr az vss switch",
+        "sp tap vp track vss switch",
+        ".model switch sw vt=0.9 vh=0 ron=1k roff=1e20",
+        "vaz_late az_late vss pwl(0 1.8 5.1u 1.8 5.102u 0)",
+        "vtrack_late track_late vss pwl(0 1.8 6.1u 1.8 6.102u 0)",
+        "cazh az_late h 6f",
+        "ctrackp track_late vp 4f",
+        f"xcf out pd {mim} w=20 l=25",
+        "ch h vss 6p",
+        "cr vr vss 6p",
+        "cp vp vss 4p",
+        "couth out h 10f",
+        "coutr out vr 20f",
+        "coutp out vp 5f",
+        "ipd vss pd 1f",
+        "ih vss h 2f",
+        "ivr vr vss 3f",
+        "ivp vss vp 4f",
+        "rpd pd vref 1e12",
+        "rvp vp tap 2e12",
+        ".ends",
+    ]
+    (OUT / "model_stub_cells.spice").write_text("\n".join(cells) + "\n")
+    print("model_stub_cells.spice: cells of ideal elements with the values in their comments")
+
     # noise spectra as ngspice's wrdata writes them, in V/sqrt(Hz)
     grid = log_grid(1e-2, 1e7, 20)
     rows = [(f, math.sqrt((4e-15 + 1e-11 / f ** 0.9) / (1 + (f / 3e5) ** 2))) for f in grid]
