@@ -17,10 +17,9 @@ import wrdata  # noqa: E402
 from model import channel  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
-# frame timing: three priming windows, the frame's window, and the slope window after the reset ends
+# frame timing: two priming windows, the frame's window, and the slope window after its reset ends
 WINDOWS = (200e-6, 300e-6, 400e-6)
 PHASES = (("empty", 0, 0, 1, 1, 2e-6), ("autozero", 1, 1, 0, 1, 4e-6), ("gap", 0, 0, 0, 1, 1e-6),
           ("reset", 0, 0, 1, 0, 3e-6))
@@ -32,9 +31,6 @@ PHOTOCURRENT = 2e-12
 # held nodes against vref in integrate: pd, h and vr at it, vp at the pedestal of code 16
 PEDESTAL_16 = 0.1e-3
 
-STARTUP = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
-
-
 class BenchError(Exception):
     pass
 
@@ -42,56 +38,11 @@ class BenchError(Exception):
 # netlist
 
 def spice_number(text):
-    """A SPICE value such as 5.9e-15, 10f, 2.5meg or 1u5 read as a float."""
+    """A SPICE value such as 5.9e-15, 10f or 2.5meg read as a float."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
     if not match:
         raise BenchError(f"{text!r} is not a SPICE number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def subcircuit(netlist, name):
-    """Lines of one subcircuit, continuation lines joined and comments dropped."""
-    lines, inside, found = [], False, False
-    for raw in netlist.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            if inside:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside, found = True, True
-            continue
-        if inside and keyword == ".ends":
-            return lines
-        if inside:
-            lines.append(line)
-    raise BenchError(f"the netlist has no complete subcircuit {name}" if found else f"the netlist has no subcircuit {name}")
-
-
-def feedback_capacitor(netlist, first="out", second="pd"):
-    """MIM devices between two nets of the switches cell, as (w, l) pairs in um, and the plain capacitance
-    between the same nets (F)."""
-    devices, coupling = [], 0.0
-    for line in subcircuit(netlist, "switches"):
-        words = line.split()
-        kind = words[0][0].lower()
-        if kind == "x" and len(words) >= 4 and words[3].lower() == MIM and {words[1], words[2]} == {first, second}:
-            values = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            if "w" not in values or "l" not in values:
-                raise BenchError(f"the mim device {words[0]} has no w or l")
-            count = spice_number(values.get("m", "1")) * spice_number(values.get("mult", "1"))
-            if count != int(count) or count < 1:
-                raise BenchError(f"the mim device {words[0]} has a multiplier that is not a whole number")
-            devices += [(spice_number(values["w"]), spice_number(values["l"]))] * int(count)
-        elif kind == "c" and len(words) >= 4 and {words[1], words[2]} == {first, second}:
-            coupling += spice_number(words[3])
-    if not devices:
-        raise BenchError(f"the switches cell has no {MIM} between {first} and {second}")
-    return devices, coupling
 
 
 # decks
@@ -168,11 +119,15 @@ def rows(output, key, width):
     return found
 
 
-def value(output, key):
-    found = rows(output, key, 1)
+def row(output, key, width):
+    found = rows(output, key, width)
     if len(found) != 1:
         raise BenchError(f"{key} is printed {len(found)} times")
-    return found[0][0]
+    return found[0]
+
+
+def value(output, key):
+    return row(output, key, 1)[0]
 
 
 def node_values(output, key, nodes):
@@ -278,28 +233,21 @@ def block_parameters(directory, header, netlist, vdd, celsius):
     follower_white, follower_flicker, follower_exponent, follower_bandwidth = fit_white_flicker(
         follower_frequency, follower_density, 0.1, 1e7, np.logspace(4, 7, 61))
 
-    devices, coupling = feedback_capacitor(Path(netlist).read_text())
-    mims = "\n".join(f"xmim{index} mim{index} 0 {MIM} w={w:g} l={l:g}\nvmim{index} mim{index} 0 dc 0 ac 1"
-                     for index, (w, l) in enumerate(devices))
-    measures = "\n".join(f"let mim{index} = -imag(i(vmim{index})) / (2 * pi * 10)\necho \"mim {index} $&mim{index}\""
-                         for index in range(len(devices)))
     held = run_deck(directory, "held.sp", render("held.sp", {
         **common, "SHIFTS": " ".join(map(str, leak_shifts(vdd))), "PD": 0, "PD_ABOVE": 0.5e-3, "PD_BELOW": -0.5e-3,
-        "H": 0, "VR": 0, "VP": PEDESTAL_16, "VP_ABOVE": PEDESTAL_16 + 0.5e-3, "VP_BELOW": PEDESTAL_16 - 0.5e-3,
-        "MIM": mims, "MIM_MEASURE": measures}))
+        "H": 0, "VR": 0, "VP": PEDESTAL_16, "VP_ABOVE": PEDESTAL_16 + 0.5e-3, "VP_BELOW": PEDESTAL_16 - 0.5e-3}))
     leak_table = rows(held, "held_row", 5)
     if any(b[0] <= a[0] for a, b in zip(leak_table, leak_table[1:])):
         raise BenchError("the levels of out in the leakage table do not rise")
     conductance = node_values(held, "conductance", ("vpd", "vvp"))
     capacitance = node_values(held, "capacitance", ("vpd", "vh", "vvr", "vvp"))
     coupling_from_out = node_values(held, "coupling", ("vpd", "vh", "vvr", "vvp"))
-    mim_values = rows(held, "mim", 2)
-    if len(mim_values) != len(devices) or min(row[1] for row in mim_values) <= 0:
-        raise BenchError("held.sp did not give a positive capacitance for every mim device")
-    feedback = sum(row[1] for row in mim_values) + coupling
+    feedback = coupling_from_out["vpd"]
+    if feedback <= 0:
+        raise BenchError(f"held.sp gives {feedback:g} F between out and pd")
 
     injection = run_deck(directory, "injection.sp", render("injection.sp", {**common, "VREF": vref, "VP": PEDESTAL_16}))
-    injection_aux, injection_vp = rows(injection, "injection", 2)[0]
+    injection_aux, injection_vp = row(injection, "injection", 2)
 
     return channel.Parameters(
         feedback=feedback,
@@ -340,7 +288,8 @@ def block_parameters(directory, header, netlist, vdd, celsius):
 
 
 def transistor_frame(directory, header, netlist, vdd):
-    """Slope of the channel output over the window, from the transistor frame (V/s)."""
+    """Slopes of the channel output and of the integrator output over the window, from the transistor frame
+    (V/s)."""
     pwl = phase_pwl(vdd)
     reset_end = WINDOWS[-1] + sum(phase[5] for phase in PHASES)
     text = render("frame.sp", {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "AZ": pwl["az"],
@@ -348,7 +297,7 @@ def transistor_frame(directory, header, netlist, vdd):
                                "STOP": f"{reset_end + SLOPE_END + 0.1e-3:.6g}", "BEGIN": f"{SLOPE_BEGIN:g}",
                                "END": f"{SLOPE_END:g}"})
     output = run_deck(directory, "frame.sp", text)
-    slope, integ_slope, _, _ = rows(output, "frame", 4)[0]
+    slope, integ_slope, _, _ = row(output, "frame", 4)
     if slope <= 0 or integ_slope <= 0:
         raise BenchError(f"the transistor frame does not ramp up: {slope:g} V/s at the output")
     return slope, integ_slope
@@ -371,7 +320,6 @@ def main():
     try:
         directory, header, netlist, vdd, celsius = environment()
         directory.mkdir(parents=True, exist_ok=True)
-        (directory / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
 
         parameters = block_parameters(directory, header, netlist, vdd, celsius)
         channel.save(parameters, directory / "parameters.json")

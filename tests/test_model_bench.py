@@ -25,19 +25,6 @@ def test_garbled_spice_number_fails(text):
         bench.spice_number(text)
 
 
-def test_feedback_capacitor_is_read_from_the_switches_cell_only():
-    devices, coupling = bench.feedback_capacitor((CASES / "netlist_switches.spice").read_text())
-    assert sorted(devices) == [(4.0, 5.0), (4.0, 5.0), (22.2, 22.2)]
-    assert coupling == pytest.approx(6e-15)
-
-
-def test_netlist_without_feedback_capacitor_fails():
-    with pytest.raises(BenchError):
-        bench.feedback_capacitor((CASES / "netlist_no_cf.spice").read_text())
-    with pytest.raises(BenchError):
-        bench.feedback_capacitor(".subckt ota vdd vss inp inn azp azn out ib\n.ends\n")
-
-
 def test_noise_fit_finds_white_flicker_and_pole():
     frequency, density = bench.read_spectrum(CASES / "spectrum_follower.txt")
     white, flicker, exponent, pole = bench.fit_white_flicker(frequency, density, 0.1, 1e7, np.logspace(4, 7, 61))
@@ -65,6 +52,11 @@ def test_printed_rows_are_read_and_checked():
     output = "ota_row 0.7 6000 1e-5\nnoise\nota_row 0.8 6500 2e-5\nvref 0.717\n"
     assert bench.rows(output, "ota_row", 3) == [[0.7, 6000, 1e-5], [0.8, 6500, 2e-5]]
     assert bench.value(output, "vref") == pytest.approx(0.717)
+    assert bench.row(output + "injection 1e-4 -2e-4\n", "injection", 2) == [1e-4, -2e-4]
+    with pytest.raises(BenchError):
+        bench.row(output, "ota_row", 3)
+    with pytest.raises(BenchError):
+        bench.value(output + "vref 0.718\n", "vref")
     for garbled in ("ota_row 0.7 6000\n", "ota_row 0.7 six 1e-5\n", "ota_row 0.7 nan 1e-5\n", "other 1\n"):
         with pytest.raises(BenchError):
             bench.rows(garbled, "ota_row", 3)

@@ -1,4 +1,4 @@
-leakage into pd, h, vr and vp in integrate with out at each level, their capacitance and conductance, and cf's mim
+leakage into pd, h, vr and vp in integrate with out at each level, their capacitance and conductance
 
 .include @HEADER@
 .include @NETLIST@
@@ -18,9 +18,6 @@ vh h vref dc @H@ ac 0
 vvr xcore.vr vref dc @VR@ ac 0
 vvp xcore.vp vref dc @VP@ ac 0
 vtap tap vref dc @VP@
-
-* the feedback capacitor's mim device alone
-@MIM@
 
 .control
 set num_threads=1
@@ -83,9 +80,6 @@ foreach node vpd vh vvr vvp
 end
 alter vout ac=0
 destroy all
-
-ac lin 1 10 10
-@MIM_MEASURE@
 echo "deck_done"
 .endc
 .end

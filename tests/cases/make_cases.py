@@ -222,28 +222,7 @@ def model_cases():
     (OUT / "model_bench_cut.log").write_text("frame_slope_vps = 1.96\nmodel_slope_vps = 1.95\n")
     print("model_bench_cut.log: the same without the slope difference")
 
-    # a netlist in the form that signoff hands to a command bench: an extracted switches cell and another cell
     mim = "sky130_fd_pr__cap_mim_m3_1"
-    netlist = [
-        "* cells of a test case written by tests/cases/make_cases.py",
-        ".subckt ota vdd vss inp inn azp azn out ib",
-        f"X7 out vss {mim} l=22.2 w=22.2",
-        f"X8 pd out {mim} l=30 w=30",
-        ".ends",
-        ".subckt switches vdd vss out pd h vr vref tap vp az hold rst track",
-        f"X18 pd out {mim} l=22.2 w=22.2",
-        f"X19 out pd {mim} l=5 w=4",
-        "+ m=2",
-        f"X8 h vss {mim} l=22.2 w=22.2",
-        "Cw196 out pd 5.9f",
-        "Cw197 pd out 1e-16",
-        "Cw146 h out 6.5e-15",
-        ".ends",
-    ]
-    (OUT / "netlist_switches.spice").write_text("\n".join(netlist) + "\n")
-    print("netlist_switches.spice: cf as 22.2 x 22.2 um plus two 4 x 5 um, and 6 fF of coupling, in switches")
-    (OUT / "netlist_no_cf.spice").write_text("\n".join(line for line in netlist if "pd out" not in line and "out pd" not in line) + "\n")
-    print("netlist_no_cf.spice: the same without any device between out and pd")
 
     # stand-ins for the kit and the cells, with round values, for the model's decks
     header = [
