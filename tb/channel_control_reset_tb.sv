@@ -6,13 +6,13 @@ module channel_control_reset_tb;
   localparam int TRIM_LIMIT_CYCLES = 2000;
   localparam int OUTPUTS = 11;
 
+  // rst_n powers up unknown and falls at 1 ns, before the first clock edge
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic frame = 1'b0;
   logic q;
   logic az, hold, rst, track, cmp_clk, trim_done;
   logic [4:0] code;
-  logic s1, s2, s3, saux, sp;
 
   channel_control dut (.*);
 
@@ -21,8 +21,8 @@ module channel_control_reset_tb;
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
-  // every output bit at every clock edge after the first release
-  logic released = 1'b0;
+  // every output bit at every clock edge once rst_n has fallen, and 1 ns after it falls
+  logic asserted = 1'b0;
   logic [OUTPUTS-1:0] outputs;
   logic [OUTPUTS-1:0] unknown = '0;
   realtime first_unknown_ns[OUTPUTS];
@@ -31,21 +31,25 @@ module channel_control_reset_tb;
 
   assign outputs = {az, hold, rst, track, cmp_clk, code, trim_done};
 
-  always @(clk) begin
-    if (released) begin
-      for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
-        if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[bit_index]) begin
-          unknown[bit_index] = 1'b1;
-          first_unknown_ns[bit_index] = $realtime;
-        end
+  task automatic look_for_unknowns();
+    for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
+      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[bit_index]) begin
+        unknown[bit_index] = 1'b1;
+        first_unknown_ns[bit_index] = $realtime;
       end
     end
+  endtask
+
+  always @(clk) if (asserted) look_for_unknowns();
+
+  always @(negedge rst_n) begin
+    asserted = 1'b1;
+    #1 look_for_unknowns();
   end
 
   task automatic release_reset();
     @(negedge clk);
     #(PERIOD_NS / 4.0) rst_n = 1'b1;
-    released = 1'b1;
   endtask
 
   task automatic wait_for_trim();
@@ -55,7 +59,7 @@ module channel_control_reset_tb;
       @(posedge clk);
       waited++;
     end
-    if (trim_done !== 1'b1) $display("trim not finished after %0d cycles", TRIM_LIMIT_CYCLES);
+    if (trim_done !== 1'b1) $fatal(1, "trim not finished after %0d cycles", TRIM_LIMIT_CYCLES);
   endtask
 
   task automatic request_frame();
@@ -71,6 +75,7 @@ module channel_control_reset_tb;
     channel.offset_mv = 0.7;
 
     // power-up reset, then a trim and two frames
+    #1 rst_n = 1'b0;
     repeat (5) @(posedge clk);
     release_reset();
     wait_for_trim();

@@ -4,7 +4,6 @@ module channel_control_tb;
 
   localparam real SLOW_PERIOD_NS = 1000.0 / 0.95;
   localparam real FAST_PERIOD_NS = 1000.0 / 1.05;
-  localparam real STEP_MV = 0.2;
 
   localparam int SETTLE_CYCLES = 256;
   localparam int PRIME_PASSES = 10;
@@ -22,13 +21,13 @@ module channel_control_tb;
   localparam int TRIM_LIMIT_CYCLES = 2000;
   localparam int WINDOW_LIMIT_CYCLES = 40;
 
+  // rst_n powers up unknown, so its first fall is an edge that the asynchronous reset must act on
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic frame = 1'b0;
   logic q;
   logic az, hold, rst, track, cmp_clk, trim_done;
   logic [4:0] code;
-  logic s1, s2, s3, saux, sp;
 
   channel_control dut (.*);
 
@@ -53,10 +52,6 @@ module channel_control_tb;
     failures++;
     $display("FAIL at %0.3f us, clock period %0.1f ns, %s: %s", $realtime / 1000.0, period_ns, scenario, message);
   endtask
-
-  function automatic real pedestal_mv(input logic [4:0] level);
-    return ($itor(level) - 15.5) * STEP_MV;
-  endfunction
 
   function automatic logic [4:0] trial_code(input logic [4:0] final_code, input int trial);
     logic [4:0] decided;
@@ -235,12 +230,12 @@ module channel_control_tb;
         end
 
         // the pedestal held on Cp is the code's
-        if (level == INTEGRATE && channel.vp_mv != pedestal_mv(code))
+        if (level == INTEGRATE && channel.vp_mv != channel.pedestal_mv(code))
           fail($sformatf("vp holds %0.2f mV in integration, expected %0.2f mV for code %0d", channel.vp_mv,
-                         pedestal_mv(code), code));
-        if (level == STROBE && channel.vp_mv != pedestal_mv(held_code))
+                         channel.pedestal_mv(code), code));
+        if (level == STROBE && channel.vp_mv != channel.pedestal_mv(held_code))
           fail($sformatf("vp holds %0.2f mV at the strobe, expected %0.2f mV for code %0d", channel.vp_mv,
-                         pedestal_mv(held_code), held_code));
+                         channel.pedestal_mv(held_code), held_code));
 
         preceding = current;
         current = level;
@@ -266,11 +261,22 @@ module channel_control_tb;
         fail("trim_done unknown");
       end
 
-      // switch states against rst
-      if (rst === 1'b1 && !(s1 === 1'b1 && s3 === 1'b0)) fail($sformatf("S1 %b and S3 %b with rst high", s1, s3));
-      if (rst === 1'b0 && !(s1 === 1'b0 && s3 === 1'b1)) fail($sformatf("S1 %b and S3 %b with rst low", s1, s3));
     end
   end
+
+  // park levels while rst_n is low, clock running or not: S1 and S2 on, S3 off and Sp tracking
+  task automatic expect_park(input string moment);
+    if ({az, hold, rst, track, cmp_clk} !== 5'b00110 || code !== 5'd0 || trim_done !== 1'b0)
+      fail($sformatf("az hold rst track cmp_clk %b, code %0d and trim_done %b %s, expected 00110, 0 and 0",
+                     {az, hold, rst, track, cmp_clk}, code, trim_done, moment));
+  endtask
+
+  always @(negedge rst_n) begin
+    #1;
+    if (rst_n === 1'b0) expect_park("1 ns after rst_n fell");
+  end
+
+  always @(negedge clk) if (rst_n === 1'b0) expect_park("with rst_n low");
 
   // the trim ends on the last strobe
   always @(posedge trim_done) begin
@@ -282,10 +288,8 @@ module channel_control_tb;
 
   always @(negedge trim_done) if (rst_n === 1'b1) fail("trim_done fell without a reset");
 
-  // S1 and S3 must never conduct together
-  always @(s1 or s3) if (s1 === 1'b1 && s3 === 1'b1) fail("S1 and S3 conduct together");
-
-  // every output is registered, so nothing moves between rising edges or while the clock is stopped
+  // S1 and S3 both follow rst, so the logic keeps them apart as long as rst is known and moves only on a
+  // rising edge; their break-before-make is in the drivers of the switches cell
   always @(az or hold or rst or track or cmp_clk or code or trim_done) begin
     if (rst_n === 1'b1 && $realtime != last_rise_ns) fail("an output moved away from a rising clock edge");
   end
@@ -452,6 +456,43 @@ module channel_control_tb;
     frames_run += windows - served;
   endtask
 
+  // resets in a priming pass and in a trial, each followed by a whole trim
+  task automatic resets_during_trim(input real offset_mv, input logic [4:0] code_wanted);
+    int waited;
+    scenario = $sformatf("resets during the trim of %0.3f mV", offset_mv);
+    start_trim(offset_mv, code_wanted);
+
+    waited = 0;
+    while (primes < 3 && waited < TRIM_LIMIT_CYCLES) begin
+      @(posedge clk);
+      waited++;
+    end
+    start_trim(offset_mv, code_wanted);
+
+    waited = 0;
+    while (!(trials == 3 && classify() == EVALUATE) && waited < TRIM_LIMIT_CYCLES) begin
+      @(posedge clk);
+      waited++;
+    end
+    start_trim(offset_mv, code_wanted);
+    finish_trim();
+  endtask
+
+  // a reset while the clock is stopped in an integration, then a whole trim
+  task automatic reset_while_stopped(input real offset_mv, input logic [4:0] code_wanted);
+    scenario = $sformatf("a reset with the clock stopped, then the trim of %0.3f mV", offset_mv);
+    request_frame();
+    wait_for_integration();
+    @(negedge clk);
+    clock_run = 1'b0;
+    #(10.0 * period_ns) rst_n = 1'b0;
+    channel.offset_mv = offset_mv;
+    expected_code = code_wanted;
+    #(10.0 * period_ns) rst_n = 1'b1;
+    #(10.0 * period_ns) clock_run = 1'b1;
+    finish_trim();
+  endtask
+
   task automatic run_clock(input real clock_period_ns);
     real offset_mv;
     clock_run = 1'b0;
@@ -461,7 +502,7 @@ module channel_control_tb;
 
     // the middle of each code's step and both of its edges, then offsets beyond the span
     for (int level = 0; level < 32; level++) begin
-      offset_mv = -pedestal_mv(level[4:0]);
+      offset_mv = -channel.pedestal_mv(level[4:0]);
       trim(offset_mv - 0.1, level[4:0]);
       trim(offset_mv - 0.005, level[4:0]);
       trim(offset_mv - 0.195, level[4:0]);
@@ -476,9 +517,12 @@ module channel_control_tb;
     frame_at_trim_end(0.9, 5'd11);
     trim(0.45, 5'd13);
     run_frames();
+    resets_during_trim(-0.35, 5'd17);
+    reset_while_stopped(2.05, 5'd5);
   endtask
 
   initial begin
+    #1 rst_n = 1'b0;
     run_clock(SLOW_PERIOD_NS);
     run_clock(FAST_PERIOD_NS);
 

@@ -12,12 +12,7 @@ module channel_model #(
     input  logic       track,
     input  logic       cmp_clk,
     input  logic [4:0] code,
-    output logic       q,
-    output logic       s1,
-    output logic       s2,
-    output logic       s3,
-    output logic       saux,
-    output logic       sp
+    output logic       q
 );
 
   // residual input offset after auto-zero, set by the bench
@@ -30,12 +25,8 @@ module channel_model #(
     return ($itor(level) - 15.5) * STEP_MV;
   endfunction
 
-  // break-before-make drivers of the T-switch
-  assign #(DRIVER_DELAY_NS) s1 = rst & ~s3;
-  assign #(DRIVER_DELAY_NS) s3 = ~rst & ~s1;
+  logic sp;
 
-  assign #(DRIVER_DELAY_NS) s2 = hold | rst;
-  assign #(DRIVER_DELAY_NS) saux = az;
   assign #(DRIVER_DELAY_NS) sp = track;
 
   // ladder tap, the centre while az is high

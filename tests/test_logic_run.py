@@ -22,6 +22,8 @@ def test_compile_error_fails():
 def test_missing_figure_fails():
     returncode, figures = run("logic_no_figure")
     assert returncode != 0 and "unknown_outputs" not in figures
+    returncode, figures = run("logic_no_failures")
+    assert returncode != 0 and "failures" not in figures
 
 
 def test_simulator_error_fails():

@@ -138,6 +138,8 @@ def main():
                "a semicolon missing in trim_search")
     logic_tree("logic_no_figure", "tb/channel_control_reset_tb.sv", '$display("unknown_outputs = %0d", count);', "",
                "the reset test prints no figure")
+    logic_tree("logic_no_failures", "tb/channel_control_tb.sv", '$display("failures = %0d", failures);', "",
+               "the testbench prints no figure")
     logic_tree("logic_fatal", "tb/channel_control_tb.sv", "$finish(0);", "$fatal(1);", "the bench stops with $fatal")
 
     # flow summaries as flow/timing.tcl writes them, and router reports and logs as the detailed router writes them
