@@ -33,18 +33,25 @@ module frame_sequencer
     STROBE
   } phase_t;
 
+  // the counter spans the longest phase
+  localparam int OPENING_LONGEST = EMPTY_CYCLES > AUTOZERO_CYCLES ? EMPTY_CYCLES : AUTOZERO_CYCLES;
+  localparam int CLOSING_LONGEST = GAP_CYCLES > RESET_CYCLES ? GAP_CYCLES : RESET_CYCLES;
+  localparam int WINDOW_LONGEST = OPENING_LONGEST > CLOSING_LONGEST ? OPENING_LONGEST : CLOSING_LONGEST;
+  localparam int LONGEST_PHASE = EVALUATE_CYCLES > WINDOW_LONGEST ? EVALUATE_CYCLES : WINDOW_LONGEST;
+  localparam int COUNT_BITS = $clog2(LONGEST_PHASE);
+
   phase_t phase, phase_next;
   window_t kind, kind_next;
-  logic [4:0] count, count_next;
+  logic [COUNT_BITS-1:0] count, count_next;
 
-  function automatic logic [4:0] last_cycle(input phase_t p);
+  function automatic logic [COUNT_BITS-1:0] last_cycle(input phase_t p);
     case (p)
-      EMPTY:    return 5'(EMPTY_CYCLES - 1);
-      AUTOZERO: return 5'(AUTOZERO_CYCLES - 1);
-      GAP:      return 5'(GAP_CYCLES - 1);
-      RESET:    return 5'(RESET_CYCLES - 1);
-      EVALUATE: return 5'(EVALUATE_CYCLES - 1);
-      default:  return 5'd0;
+      EMPTY:    return COUNT_BITS'(EMPTY_CYCLES - 1);
+      AUTOZERO: return COUNT_BITS'(AUTOZERO_CYCLES - 1);
+      GAP:      return COUNT_BITS'(GAP_CYCLES - 1);
+      RESET:    return COUNT_BITS'(RESET_CYCLES - 1);
+      EVALUATE: return COUNT_BITS'(EVALUATE_CYCLES - 1);
+      default:  return '0;
     endcase
   endfunction
 
@@ -52,7 +59,7 @@ module frame_sequencer
   always_comb begin
     phase_next = phase;
     kind_next = kind;
-    count_next = count + 5'd1;
+    count_next = count + 1'b1;
 
     if (phase == PARK || phase == INTEGRATE) begin
       count_next = '0;

@@ -17,7 +17,10 @@ module trim_search
     output logic       done
 );
 
-  typedef enum logic [2:0] {
+  localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES);
+  localparam int PASS_BITS = $clog2(PRIME_PASSES + 1);
+
+  typedef enum logic [1:0] {
     SETTLE,
     PRIMING,
     SEARCH,
@@ -25,8 +28,8 @@ module trim_search
   } state_t;
 
   state_t state;
-  logic [8:0] settle_count;
-  logic [3:0] passes;
+  logic [SETTLE_BITS-1:0] settle_count;
+  logic [PASS_BITS-1:0] passes;
   logic [4:0] result;
   logic [4:0] bit_mask;
   logic       waiting;
@@ -53,14 +56,14 @@ module trim_search
       start <= 1'b0;
       case (state)
         SETTLE: begin
-          settle_count <= settle_count + 9'd1;
-          if (settle_count == 9'(SETTLE_CYCLES - 1)) state <= PRIMING;
+          settle_count <= settle_count + 1'b1;
+          if (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1)) state <= PRIMING;
         end
 
         // auto-zero passes with no decision, so h, vr and the vref buffer have settled from the first charge of ch and cr
         PRIMING: begin
           if (!waiting && !busy && !start) begin
-            if (passes == 4'(PRIME_PASSES)) begin
+            if (passes == PASS_BITS'(PRIME_PASSES)) begin
               state <= SEARCH;
             end else begin
               start <= 1'b1;
@@ -68,7 +71,7 @@ module trim_search
             end
           end else if (waiting && busy) begin
             waiting <= 1'b0;
-            passes <= passes + 4'd1;
+            passes <= passes + 1'b1;
           end
         end
 
