@@ -107,5 +107,20 @@ let rst = interpolate({$tranplot}.rst)
 let track = interpolate({$tranplot}.track)
 let cmp_clk = interpolate({$tranplot}.cmp_clk)
 wrdata channel_waves.txt out integ h vref code az rst track cmp_clk
+
+* the window that opens the 2 pA frame, on a 10 ns grid
+let window_first = {$tranplot}.reset_end - 12u
+let window_last = {$tranplot}.reset_end + 4u
+set window_first = "$&window_first"
+set window_last = "$&window_last"
+setplot new
+compose time start=$window_first stop=$window_last step=10n
+setscale time
+let integ = interpolate({$tranplot}.wave_integ)
+let h = interpolate({$tranplot}.wave_h)
+let az = interpolate({$tranplot}.az)
+let rst = interpolate({$tranplot}.rst)
+let track = interpolate({$tranplot}.track)
+wrdata channel_window.txt integ h az rst track
 .endc
 .end

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Generates the datasheet's plots in doc/ from one run of the channel, stability, vref and noise benches at tt.
-
-make plots runs the benches through signoff sim into build/plots and then this script.
-"""
+"""Generates the datasheet's plots in doc/ from one run of the channel, stability, vref and noise benches."""
 
 import argparse
 import math
@@ -18,6 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wrdata import DataError, read_columns, read_raw  # noqa: E402
 
 WAVES = ["out", "integ", "h", "vref", "code", "az", "rst", "track", "cmp_clk"]
+WINDOW = ["integ", "h", "az", "rst", "track"]
+WINDOW_STEP = 20e-9
+CORNER = "tt"
+VDD = 1.8
 LOOPS = ["mag_az", "phase_az", "mag_reset", "phase_reset", "mag_int", "phase_int"]
 VREF_CASES = {1: "vref buffer"}
 
@@ -45,10 +46,12 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
-def plot_frames(waves, vdd, path):
-    autozero = crossings(waves["scale"], waves["az"], vdd / 2, rising=True)
-    if not autozero:
-        raise DataError("the channel run holds no auto-zero")
+def plot_frames(waves, opening, vdd, path):
+    autozero = crossings(opening["scale"], opening["az"], vdd / 2, rising=True)
+    if len(autozero) != 1:
+        raise DataError(f"the window that opens the frame holds {len(autozero)} auto-zero phases, not 1")
+    if max(b - a for a, b in zip(opening["scale"], opening["scale"][1:])) > WINDOW_STEP:
+        raise DataError(f"the window that opens the frame is sampled more coarsely than {WINDOW_STEP:g} s")
     figure, (whole, zoom, logic) = plt.subplots(3, 1, figsize=(7.5, 7.5),
                                                 gridspec_kw={"height_ratios": [3, 2, 1.2]})
 
@@ -58,12 +61,12 @@ def plot_frames(waves, vdd, path):
     whole.plot(ms, waves["vref"], label="vref", linestyle=":")
     whole.set_xlabel("time (ms)")
     whole.set_ylabel("V")
-    whole.set_title("start-up, trim, a 50 pA frame and a 2 pA frame (tt)")
+    whole.set_title(f"start-up, trim, a 50 pA frame and a 2 pA frame ({CORNER})")
     whole.legend(loc="upper right", fontsize="small")
     whole.grid(alpha=0.3)
 
-    start = autozero[-1] - 2e-6
-    part = window(waves, start - 2e-6, start + 14e-6)
+    start = autozero[0] - 2e-6
+    part = window(opening, start - 2e-6, start + 14e-6)
     us = [1e6 * (t - start) for t in part["scale"]]
     zoom.plot(us, part["integ"], label="OTA output")
     zoom.plot(us, part["h"], label="h")
@@ -94,7 +97,7 @@ def plot_trim(waves, vdd, path):
     for strobe in strobes:
         analog.axvline(1e6 * strobe, color="grey", linewidth=0.6)
     analog.set_ylabel("V")
-    analog.set_title("trim search: five trials, each read by the comparator at its strobe (tt)")
+    analog.set_title(f"trim search: five trials, each read by the comparator at its strobe ({CORNER})")
     analog.legend(loc="upper right", fontsize="small")
     analog.grid(alpha=0.3)
     code.step(us, part["code"], where="post")
@@ -116,7 +119,7 @@ def plot_loops(loops, vref_loops, path):
     magnitude.axhline(0, color="grey", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_ylim(-60, 140)
-    magnitude.set_title("loop gain of the OTA's three loops and of the vref buffer (tt)")
+    magnitude.set_title(f"loop gain of the OTA's three loops and of the vref buffer ({CORNER})")
     magnitude.legend(loc="upper right", fontsize="small")
     magnitude.grid(alpha=0.3)
     phase.axhline(-180, color="grey", linewidth=0.6, linestyle=":")
@@ -140,7 +143,7 @@ def plot_noise(noise, period, path):
     twin.set_ylabel("weight, T = 250 ms")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("nV/rtHz")
-    axes.set_title("output noise in integration and its double-sampling weight (tt)")
+    axes.set_title(f"output noise in integration and its double-sampling weight ({CORNER})")
     lines = axes.get_legend_handles_labels()
     more = twin.get_legend_handles_labels()
     axes.legend(lines[0] + more[0], lines[1] + more[1], loc="lower left", fontsize="small")
@@ -151,8 +154,6 @@ def plot_noise(noise, period, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the spec folder of a signoff sim run of channel, stability, vref and noise")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -160,15 +161,16 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        waves = read_columns(runs / "channel" / args.corner / "channel_waves.txt", WAVES)
-        plot_frames(waves, args.vdd, out / "frames.png")
-        plot_trim(waves, args.vdd, out / "trim-search.png")
-        loops = read_columns(runs / "stability" / args.corner / "loops.txt", LOOPS)
-        vref_loops = {case: (read_columns(runs / "vref" / args.corner / f"vref_loop_{case}.txt",
+        waves = read_columns(runs / "channel" / CORNER / "channel_waves.txt", WAVES)
+        opening = read_columns(runs / "channel" / CORNER / "channel_window.txt", WINDOW)
+        plot_frames(waves, opening, VDD, out / "frames.png")
+        plot_trim(waves, VDD, out / "trim-search.png")
+        loops = read_columns(runs / "stability" / CORNER / "loops.txt", LOOPS)
+        vref_loops = {case: (read_columns(runs / "vref" / CORNER / f"vref_loop_{case}.txt",
                                           ["loop_db", "loop_deg"]), label)
                       for case, label in VREF_CASES.items()}
         plot_loops(loops, vref_loops, out / "loop-gain.png")
-        plot_noise(read_raw(runs / "noise" / args.corner / "noise.raw"), 0.25, out / "noise-density.png")
+        plot_noise(read_raw(runs / "noise" / CORNER / "noise.raw"), 0.25, out / "noise-density.png")
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

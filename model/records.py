@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/records.rst and its plots from the model, on the parameters of a model bench run at tt.
-
-make records runs the bench and then this script; the page names both commands.
-"""
+"""Generates doc/records.rst and its plots from the model, on the parameters of a model bench run at tt."""
 
 import argparse
 import math
@@ -201,7 +198,7 @@ def page(p, parameters_path, bench_command, bench, table, slope, offset_dark, of
         "Records from the model",
         "======================",
         "",
-        "These records follow the channel over full 250 ms frames with the model of `model/channel.py`, which is",
+        "These records follow the channel over full 250 ms frames with the model of ``model/channel.py``, which is",
         "too long a run for the transistors. The model's parameters come from the block simulations of the model",
         "bench at tt (1.8 V, 27 C) on the extracted core. In the same run the bench's transistor frame ramped at",
         f"{bench['frame_slope_vps']:.4f} V/s over its 10 ms window and the model at {bench['model_slope_vps']:.4f} V/s, "
@@ -211,7 +208,7 @@ def page(p, parameters_path, bench_command, bench, table, slope, offset_dark, of
         f"    {bench_command}",
         f"    python3 model/records.py --parameters {parameters_path} --out doc",
         "",
-        "which `make records` runs. The noise draws use seed {seed} for {frames} frames.".format(seed=seed, frames=frames),
+        "which ``make records`` runs. The noise draws use seed {seed} for {frames} frames.".format(seed=seed, frames=frames),
         "",
         "Parameters",
         "----------",

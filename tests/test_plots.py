@@ -38,3 +38,12 @@ def test_trim_plot_needs_five_strobes(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert plots.main([str(tmp_path)]) == 1
+
+
+def test_frame_plot_needs_a_finely_sampled_window(tmp_path):
+    time = [k * 1e-6 for k in range(40)]
+    waves = {"scale": time, "integ": [0.7] * 40, "out": [0.2] * 40, "vref": [0.7] * 40}
+    coarse = {"scale": time, "integ": [0.7] * 40, "h": [0.7] * 40, "rst": [0.0] * 40, "track": [0.0] * 40,
+              "az": [1.8 if 10 <= k < 14 else 0.0 for k in range(40)]}
+    with pytest.raises(DataError):
+        plots.plot_frames(waves, coarse, 1.8, tmp_path / "frames.png")
