@@ -35,6 +35,9 @@ XSP_SLOW vref_slow vdd_slow cp_slow 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 Ccp_slow cp_slow 0 4p
 
 .save i(Vota_fast) i(Vfol_fast) i(Vdac_fast) v(vref_fast) i(Vota_slow) i(Vfol_slow) i(Vdac_slow) v(vref_slow)
+* the two halves of the ladder current, whose loops each have a state with no current
+.save @m.xfast.xlpd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfast.xlvd.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xslow.xlpd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xslow.xlvd.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 0.1u 2.55m 0 0.5u
@@ -82,6 +85,18 @@ let vref_slow_error = abs(v(vref_slow) - vref_slow_final - (vref_slow_final lt 0
 meas tran vref_slow_band when vref_slow_error=1m cross=last
 let vref_settle_us = 1e6*(vref_slow_band - 1m + abs(vref_slow_band - 1m))/2
 print vref_settle_us
+
+* smaller share of the ladder current that either half carries at the end of either ramp
+meas tran ptat_fast find @m.xfast.xlpd.msky130_fd_pr__pfet_01v8_lvt[id] at=1.51m
+meas tran vbe_fast find @m.xfast.xlvd.msky130_fd_pr__pfet_01v8_lvt[id] at=1.51m
+meas tran ptat_slow find @m.xslow.xlpd.msky130_fd_pr__pfet_01v8_lvt[id] at=2.5m
+meas tran vbe_slow find @m.xslow.xlvd.msky130_fd_pr__pfet_01v8_lvt[id] at=2.5m
+let share_fast = abs(ptat_fast)/(abs(ptat_fast) + abs(vbe_fast))
+let share_fast = (share_fast + 1 - share_fast - abs(2*share_fast - 1))/2
+let share_slow = abs(ptat_slow)/(abs(ptat_slow) + abs(vbe_slow))
+let share_slow = (share_slow + 1 - share_slow - abs(2*share_slow - 1))/2
+let ladder_share_min = (share_fast + share_slow - abs(share_fast - share_slow))/2
+print ladder_share_min
 .endc
 
 .end

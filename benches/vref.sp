@@ -43,6 +43,8 @@ itest 0 vref dc 0 ac 0
 * value of 0 keeps the loop closed, and the loop gain is -v(vref)/v(vfb) with the gate's high impedance on
 * the return side
 vinj xbias.vfb vref dc 0 ac 0
+vinj_ptat xbias.lpfb xbias.lpx dc 0 ac 0
+vinj_vbe xbias.lvfb xbias.lvx dc 0 ac 0
 
 .control
 set num_threads=1
@@ -132,6 +134,32 @@ foreach case 1 2 3 4 5
 end
 alter itest ac = 0
 
+* the two loops of the ladder current, broken at their amplifiers' feedback gates in the same way
+alter vinj_ptat ac = 1
+ac dec 40 1 100meg
+let loop = -v(xbias.lpx)/v(xbias.lpfb)
+let ptat_db = db(loop)
+let ptat_deg = 180*cph(loop)/pi
+meas ac ptat_unity when ptat_db=0 fall=1
+meas ac ptat_phase find ptat_deg when ptat_db=0 fall=1
+let pm_ladder_ptat_deg = 180 + ptat_phase
+set pm_ladder_ptat_deg = "$&pm_ladder_ptat_deg"
+echo "ptat part of the ladder current: unity at $&ptat_unity Hz"
+destroy all
+alter vinj_ptat ac = 0
+alter vinj_vbe ac = 1
+ac dec 40 1 100meg
+let loop = -v(xbias.lvx)/v(xbias.lvfb)
+let vbe_db = db(loop)
+let vbe_deg = 180*cph(loop)/pi
+meas ac vbe_unity when vbe_db=0 fall=1
+meas ac vbe_phase find vbe_deg when vbe_db=0 fall=1
+let pm_ladder_vbe_deg = 180 + vbe_phase
+set pm_ladder_vbe_deg = "$&pm_ladder_vbe_deg"
+echo "vbe part of the ladder current: unity at $&vbe_unity Hz"
+destroy all
+alter vinj_vbe ac = 0
+
 * 50 fC kicks of either sign in the light case and in auto-zero, settling to 10 uV; 1e-5 of 0.7 V keeps the
 * solver's error under 10 uV, and a tighter reltol leaves the trim DAC without an operating point. A transient
 * that did not start from the operating point reads as 1000 us.
@@ -164,6 +192,8 @@ foreach case 1 3
 end
 
 echo "pm_vref_deg = $pm_min"
+echo "pm_ladder_ptat_deg = $pm_ladder_ptat_deg"
+echo "pm_ladder_vbe_deg = $pm_ladder_vbe_deg"
 let zout_kohm = $z_max/1000
 echo "zout_kohm = $&zout_kohm"
 echo "kick_settle_us = $kick_max"

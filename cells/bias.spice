@@ -53,7 +53,8 @@ XPFOL4 ib_fol pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29
 * PTAT part: a pmos pair at the 77 mV of rtop
 XLPT lpt pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, one unit of 0.25 uA
 XLPA lpd rtop lpt vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2, as its offset is a share of 77 mV; standard vt with the well on vdd puts the source 1.1 V over rtop and leaves the pair 0.6 V of VSD over the mirror
-XLPB lpg lpx lpt vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLPB lpg lpfb lpt vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLPRFB lpx lpfb sky130_fd_pr__res_generic_po w=1 l=10 $ 480 ohm feedback tap; the vref bench breaks the loop across it
 XLPMA lpd lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, diode on the rtop side; strong inversion, so its gm and offset at the input stay under the pair's
 XLPMB lpg lpd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLPF lpm lpg lpx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RP, 0.61 uA
@@ -73,7 +74,8 @@ XLQB lve pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2
 XLQ vss vss lve sky130_fd_pr__pnp_05v5_W3p40L3p40 $ the kit's larger vertical pnp, collector and base on vss
 XLVT lvt ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail, a copy of XN1, 0.25 uA
 XLVA lvd lve lvt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for offset; low vt: the tail keeps 0.2 V with VBE at 0.55 V (ff_hot)
-XLVB lvg lvx lvt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLVB lvg lvfb lvt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLVRFB lvx lvfb sky130_fd_pr__res_generic_po w=1 l=10 $ 480 ohm feedback tap, as XLPRFB
 XLVMA lvd lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, diode on the pnp side; strong inversion, like XLPMA
 XLVMB lvg lvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLVF lvm lvg lvx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto RV, 0.39 uA; at 1.62 V and 0 C it keeps only 0.1 V of VDS and works in triode, which the loop absorbs
