@@ -77,11 +77,12 @@ The analog top level is the subcircuit ``channel`` in ``cells/channel.spice``, a
      - Function
    * - ``clk``
      - input
-     - 1 MHz within 5 %; may stop during integration, and runs from two cycles before ``frame`` rises until the
-       reset window ends
+     - 1 MHz within 5 %. It must run from the release of ``rst_n`` until ``trim_done`` rises, and then from two
+       cycles before ``frame`` rises until the reset window ends. It may stop during integration.
    * - ``rst_n``
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low, released once the supply is within its range. While it is low the
+       outputs park with ``rst`` and ``track`` high and the others low.
    * - ``frame``
      - input
      - a rising edge starts a frame; synchronised inside; ignored until the trim is done
@@ -379,6 +380,34 @@ The corners are those of the specification:
      - -3.29
      - schematic
      - ``dac``
+   * - Input offset in the frame after one that rails the integrator (mV)
+     -
+     - 0.067
+     - 0.215
+     - -2.69
+     - extracted
+     - ``overrange``
+   * - Input offset in the second frame after it (mV)
+     - -0.5 to 0.5
+     - -0.159
+     - -0.133
+     - -0.247
+     - extracted
+     - ``overrange``
+   * - Phase margin of the ladder current's two loops, worse of the two (deg)
+     - 60
+     - 83.3
+     - 83.5
+     - 82.4
+     - schematic
+     - ``vref``
+   * - Smaller share of the ladder current in either loop after a supply ramp
+     - at least 0.25
+     - 0.397
+     - 0.437
+     - 0.337
+     - schematic
+     - ``startup``
    * - Final trim code
      -
      - 15
@@ -486,7 +515,7 @@ node, the switches' charge and the noise densities. C between the OTA output and
 netlist, with the MIM device simulated at the corner. The bench then runs 10 ms of its own transistor frame at
 2 pA and compares its slope with the model's.
 
-.. list-table:: Model figures, ``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0``
+.. list-table:: Model figures, bench ``model``
    :header-rows: 1
    :widths: 46 18 12 12 12
 
@@ -506,7 +535,7 @@ netlist, with the MIM device simulated at the corner. The bench then runs 10 ms 
      - 1.756
      - 2.236
    * - Slope against 1/C (%)
-     - -5 to 5
+     -
      - -0.81
      - -0.84
      - -0.79
@@ -516,12 +545,12 @@ netlist, with the MIM device simulated at the corner. The bench then runs 10 ms 
      - 0.22
      - -0.85
    * - Input offset after trim, end of a dark frame (mV)
-     - -0.5 to 0.5
+     -
      - -0.173
      - -0.149
      - -0.004
    * - Output noise with double sampling (uV rms)
-     - 300
+     -
      - 154.6
      - 140.1
      - 241.1
@@ -542,16 +571,21 @@ at 2 pA, and 20,000 seeded frames give 156.2 uV rms against the model's 154.6 uV
 Trim logic
 ----------
 
-``channel_control`` holds a two-stage synchroniser on ``frame``, the frame sequencer and the trim search, 47
-registers in all, and every output comes from a register, so no decoding glitch reaches a gate driver. The
-testbench in ``tb/`` places the logic around a behavioural channel whose comparator decides, at the rise of
-``cmp_clk``, on the sign of a set input offset plus the pedestal that Cp held when ``track`` fell, with S1 and S3
-driven through break-before-make drivers. It trims 102 offsets at each of the slowest and the fastest allowed clock
-(0.95 and 1.05 MHz): the middle and both edges of every code's step, and offsets beyond the DAC's span, which give
-codes 0 and 31. Every cycle's output levels are matched against the phase table with their lengths, frame requests
-during the settling, the priming passes and a trial are ignored, a request in the last strobe is served once the
-trim is done, and eight frames follow the trim with the clock stopped low and high during integration. The reset
-test counts output bits that are unknown at any clock edge after ``rst_n`` rises.
+``channel_control`` holds a two-stage synchroniser on ``frame``, the frame sequencer and the trim search. The
+switch phases and the comparator strobe come from registers, so no decoding glitch reaches a gate driver. The
+code and ``trim_done`` are decoded from the search's registers and change only at a decision, when Sp starts to
+track for the next trial. The testbench in ``tb/`` places the logic around a behavioural channel whose comparator
+decides, at the rise of ``cmp_clk``, on the sign of a set input offset plus the pedestal that Cp held when
+``track`` fell. It trims 105 offsets at each of the slowest and the fastest allowed clock (0.95 and 1.05 MHz): the
+middle and both edges of every code's step, offsets beyond the DAC's span, which give codes 0 and 31, and trims
+after a reset in a priming pass, in a trial and with the clock stopped. Every cycle's output levels are matched
+against the phase table with their lengths, the park levels are checked while ``rst_n`` is low and 1 ns after it
+falls, frame requests during the settling, the priming passes and a trial are ignored, a request in the last strobe
+is served once the trim is done, and eight frames follow the trim with the clock stopped low and high during
+integration. S1 and S3 both follow ``rst``, so the logic keeps them apart as long as ``rst`` is known and moves
+only on a rising clock edge, which the testbench checks. Their break-before-make is in the drivers of ``switches``
+(row ``switch_overlap``). The reset test counts output bits that are unknown at any clock edge from the first fall
+of ``rst_n``, which comes before the first clock edge.
 
 ``channel_control`` is placed and routed by the stock OpenROAD flow on sky130hd (``flow/run.sh``), from the
 SystemVerilog through Yosys's slang front end. The routed design is extracted again and timed at ss_100C_1v60 with
@@ -567,7 +601,7 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - Limit
      - Value
      - Run
-   * - Failed checks of the logic bench, 206 trims and 18 frames
+   * - Failed checks of the logic bench, 210 trims and 18 frames
      - 0
      - 0
      - ``sh tb/run.sh`` (bench ``logic``)
@@ -596,9 +630,9 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - 202 cells, 2,461 um2 in a 5,797 um2 die
      - ``sh flow/run.sh``
 
-The worst setup slack is that of the 10 ns bound on ``rst_n``, and the clocked paths have about 187 ns of slack at
-the slow corner. The planted fault ``short_evaluate`` shortens a trial's evaluate phase to 23 cycles (21.9 us at
-1.05 MHz), and the logic bench counts 1545 failures on it.
+The worst setup slack is that of the 10 ns bound on ``rst_n``. The clocked paths have about 187 ns of slack at
+the slow corner, as ``build/flow/timing.log`` of the same run reports. The planted fault ``short_evaluate`` shortens a trial's evaluate phase to 23 cycles (21.9 us at
+1.05 MHz), and the logic bench counts 1581 failures on it.
 
 .. image:: flow-layout.png
    :alt: the routed trim logic
@@ -626,6 +660,11 @@ and ``g3`` then both follow about half the supply, above the level of ``vref`` +
 row counts a switch as conducting while ``vref`` is still at ground. The row ``switch_overlap`` reads 1058, 1383
 and 1111 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
+
+A frame in which the photocurrent drives the integrator to the supply is not measured. With ``out`` at the
+supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at ff_hot, and four auto-zero cycles
+cannot bring it back. The next frame then starts with an input offset of up to -2.7 mV at ff_hot, and the frame
+after it meets the offset row again (bench ``overrange``).
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the DAC, the comparator and the follower are simulated from

@@ -164,3 +164,87 @@ before the change was built.
        at that corner, as terms of their own. Sp stays minimum and Cp is 4 pF.
      - ``noise`` at every corner (``noise_junction_pd_uv`` and ``noise_junction_vp_uv``); tests of
        ``benches/cds_noise.py``
+
+Review of the built plan
+------------------------
+
+The plan with the sampled pedestal, the ``vref`` buffer and the flat ladder current was read once more, after it
+was built, by a reviewer who had no part in it and saw only the requirements and the plan. Each finding was then
+checked against the built circuit and its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - At power-up Ch, Cr and Cp hold 0 V. If the first trial followed the bias wait directly, ``vref`` would drop
+       as Cr is first connected and the aux loop would not settle in four cycles, so the first bit would be
+       decided by the start-up error.
+     - Fails a row
+     - None needed. The logic parks with ``rst`` and ``track`` high while ``rst_n`` is low and during the
+       256-cycle wait, and ten empty and auto-zero passes run before the first trial (R12).
+     - ``channel`` (rows ``vref_at_trim`` and ``offset_trimmed``), ``trim`` (row ``trim_mismatch``),
+       ``trim_high``; the logic bench checks the park levels and the ten passes
+   * - R19
+     - The plan does not require the clock to run during the trim. A host that gates the clock until its first
+       frame stalls the trim, and frames are ignored until it ends.
+     - Fails a row
+     - The datasheet states that ``clk`` must run from the release of ``rst_n`` until ``trim_done`` rises and that
+       ``rst_n`` is released once the supply is in range. Frames before ``trim_done`` are ignored.
+     - logic bench (frames during the settling, the priming passes and a trial, a frame in the last strobe, a
+       reset with the clock stopped, both clock limits)
+   * - R20
+     - A single-stage follower on 2 to 3 uA has about 30 to 70 kOhm of output resistance, so the ``vref``
+       buffer cannot meet 3 kOhm without breaking the 40 uA supply row.
+     - Fails a row
+     - None needed. The buffer has two stages with a zero on its compensation and a large capacitor on ``vref``.
+       It draws 2.1 to 3.1 uA and stays under 2.3 kOhm, and the channel draws 37.0 uA at tt.
+     - ``vref`` (rows ``vref_impedance`` and ``vref_phase_margin``), ``channel`` (row ``supply_current``)
+   * - R21
+     - Each half of the flat ladder current is an amplifier loop with a state of zero current, and neither its
+       start-up nor its stability was shown. A half that stays off leaves 0.4 to 0.6 of the span.
+     - Fails a row
+     - The halves are weighted 0.61 and 0.39 uA, 1.0 uA in all. The ``vref`` bench now breaks each loop at its
+       amplifier's feedback gate (phase margin 82 to 85 degrees at the three corners), and the start-up bench
+       shows the smaller half carrying at least 0.34 of the current at the end of both supply ramps.
+     - ``vref`` (rows ``ladder_ptat_phase_margin`` and ``ladder_vbe_phase_margin``), ``startup`` (row
+       ``ladder_startup``), ``dac`` (rows ``dac_span``, ``dac_top`` and ``dac_bottom``)
+   * - R22
+     - Each trial decides on one sample of ``vp``, which carries the kT/C of Cp (32 uV rms) and the wideband
+       noise of the buffer and the tap (about 60 uV rms above 20 kHz). The transient benches are noiseless, so no
+       run shows it. A decision that the noise flips moves the final code by one step.
+     - Degrades margin
+     - None. A flip needs the residual within about 0.18 mV (3 sigma) of a code boundary, and it then ends one
+       code away, so the trimmed offset stays within one step of the noiseless figure. The worst noiseless figure
+       is -0.19 mV, so the noise can bring it to about -0.39 mV, inside the 0.5 mV row and outside the 0.2 mV
+       stretch row.
+     - estimate only, no run
+   * - R23
+     - In a frame Sp opens on the same edge that closes S1 and S2 for the reset, and Saux opens with S2 at the
+       end of auto-zero, while in a trial neither happens. A trim made on trials can then leave the frame's offset
+       apart from the trial's by tens of microvolts.
+     - Degrades margin
+     - None. The trimmed offset is measured in a frame after a trim made on trials, so any such difference is in
+       the figure. The comparator latches at the rise of ``cmp_clk``, one cycle before the next empty phase moves
+       S1 and S2.
+     - ``channel`` (rows ``offset_trimmed`` at every corner), ``trim`` (row ``trim_mismatch``)
+   * - R24
+     - After a frame that drives the integrator to the supply, four auto-zero cycles cannot bring ``h`` back.
+       With ``out`` at the supply, Saux's pfet has no gate drive and leaks into ``h``, which follows ``out`` to
+       within 0.3 V of the supply in 7 ms at ff_hot. The next frame's input offset is then -2.7 mV at ff_hot
+       (+0.07 mV at tt, +0.21 mV at ss_cold).
+     - Fails a row in the next frame
+     - None yet. The frame after next starts from an ``h`` within 20 mV and meets the offset row, so the channel
+       recovers in one frame, as the datasheet states.
+     - ``overrange`` (row ``overrange_recovery``, and the figure ``offset_next_mv``)
+   * - R25
+     - The plan's noise terms, summed, give about 250 uV at ff_hot before the buffer's own noise, which reaches
+       ``pd`` through S2's off-state conductance.
+     - Degrades margin
+     - None needed. The noise bench runs with the buffer in place and gives 227 uV at ff_hot.
+     - ``noise`` at every corner (term ``term_bias_uv``)

@@ -101,6 +101,10 @@ held `vref`) and 10 samples (trim) at tt.
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
 | Time with S1 and S3 both conducting, whole run (ns) | 0 | 1058 | 1383 | 1111 | extracted | missed, in `signoff/pending` |
 | The same from the release of `rst_n` after the supply ramp (ns) | 0 | 0 | 0 | 0 | extracted | met |
+| Input offset in the frame after one that rails the integrator (mV) | | 0.067 | 0.215 | -2.69 | extracted | |
+| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.159 | -0.133 | -0.247 | extracted | met |
+| Phase margin of the ladder current's two loops, worse of the two (deg) | 60 | 83.3 | 83.5 | 82.4 | schematic | met |
+| Smaller share of the ladder current in either loop after a supply ramp | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
 | Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.039 | -0.026 | -0.043 | extracted | met |
 | Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.236 | model | met |
@@ -108,6 +112,11 @@ held `vref`) and 10 samples (trim) at tt.
 The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
 and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
 ground. Three sizing and capacitor attempts left it in place (note "Switch overlap during the supply ramp").
+
+After a frame that drives the integrator to the supply, Saux's pfet, which then has no gate drive, lets `h`
+follow `out` by up to 1 V at ff_hot, and four auto-zero cycles cannot bring it back. The next frame starts with
+-2.7 mV of input offset at ff_hot, and the one after it is back within the row (note "Recovery from an
+over-range frame").
 
 The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
 bench was solved with KLU, its operating points at gmin 1e-16 S did not converge on the extracted `switches` and
@@ -171,12 +180,15 @@ the rows `model_gain_typical` and `model_gain`. `make records` writes the model'
 
 `tb/run.sh` compiles `rtl/` and `tb/` in Icarus and runs the testbench and the reset test (bench `logic`). The
 testbench places `channel_control` around a behavioural channel whose comparator decides on the sign of a set
-offset plus the pedestal held on Cp, trims 102 offsets at each of the slowest and fastest allowed clock (every
-code's middle and both edges, and offsets beyond the span), matches every cycle's outputs against the phase table,
-checks that S1 and S3 never conduct together, ignores frame requests during the trim and serves one in its last
-strobe, and runs eight frames with the clock stopped during integration. It counts 0 failures, and the reset test
-finds 0 unknown output bits. The planted fault `short_evaluate`, a trial's evaluate phase one cycle short, gives
-1545 failures.
+offset plus the pedestal held on Cp, trims 105 offsets at each of the slowest and fastest allowed clock (every
+code's middle and both edges, offsets beyond the span, and trims after a reset in a priming pass, in a trial and
+with the clock stopped), matches every cycle's outputs against the phase table, checks the park levels while
+`rst_n` is low, ignores frame requests during the trim and serves one in its last strobe, and runs eight frames
+with the clock stopped during integration. S1 and S3 both follow `rst`, so the logic can only keep them apart by
+holding `rst` known and moving it on a clock edge, which the testbench checks. The break-before-make itself is in
+the drivers of `switches`. The reset test counts output bits that are unknown at any clock edge from the first
+fall of `rst_n`. The testbench counts 0 failures in 210 trims and 18 frames, and the reset test finds 0 unknown
+output bits. The planted fault `short_evaluate`, a trial's evaluate phase one cycle short, gives 1581 failures.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
 92 s). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at ff_n40C_1v95 with
