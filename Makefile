@@ -3,7 +3,7 @@ RTL := rtl/channel_pkg.sv rtl/frame_sequencer.sv rtl/trim_search.sv rtl/channel_
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
-CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel
+CROSSING_BENCHES := startup vref dac leakage stability offset noise swing channel overrange
 
 .PHONY: all deps tables rtl layout sim logic pytest test crossings plots records flow flow-plot clean
 
@@ -55,7 +55,7 @@ plots: deps rtl layout flow-plot
 	@# a row still pending ends the run with 1, while the plots need only its data, which plots.py checks
 	-signoff sim signoff/channel.toml channel stability vref noise --corner tt --samples 0 -j 4 --out build/plots
 	$(PYTHON) benches/plots.py build/plots/spec --out doc
-	$$PYTHON_EXE layout/picture.py --gds build/layout/core.gds --out doc/core-layout.png
+	$${PYTHON_EXE:-$(PYTHON)} layout/picture.py --gds build/layout/core.gds --out doc/core-layout.png
 
 # the trim logic through the stock OpenROAD flow into build/flow
 FLOW_GDS := build/flow/results/sky130hd/channel_control/base/6_final.gds
