@@ -31,7 +31,9 @@ Every figure in this datasheet is marked with its source: *model* (``model/chann
 block simulations at the same corner), *schematic* (a bench whose netlist holds only schematic cells) or
 *extracted* (a bench whose netlist holds the drawn ``ota`` and ``switches`` as extracted by Magic with their
 capacitances). Unless a row names another run, the figures come from ``signoff run signoff/channel.toml`` and
-``signoff run signoff/core.toml`` in ``.ci/run`` on a clean clone of this tree.
+``signoff run signoff/core.toml`` in ``.ci/run`` on a clean clone of this tree. The plots are drawn by ``make
+plots`` from one run of the ``channel``, ``stability``, ``vref`` and ``noise`` benches at tt, and the routed logic
+by ``make flow-plot``.
 
 Pins
 ----
@@ -425,8 +427,8 @@ The corners are those of the specification:
 
 (1) From ``signoff sim signoff/channel.toml offset --corner ss_cold``, outside CI. (2) See Limitations.
 
-The limits are the specification's, and the rows on ``vref``, the DAC, the trial, the trim under mismatch and the
-switch overlap are the project's own. The specification holds the typical gain and the supply current at tt only.
+The limits are the specification's, and the rows on ``vref``, the DAC and its ladder current, the trial, the trim
+under mismatch, the recovery from an over-range frame and the switch overlap are the project's own. The specification holds the typical gain and the supply current at tt only.
 The benches are those of ``signoff/channel.toml``: each runs its deck in ``benches/`` at every corner, and the
 mismatch rows run 30 or 10 samples with fixed seeds at tt.
 
@@ -511,9 +513,9 @@ weight, the kT/C of the next stage's two samples and the zero-bias junction term
 The command bench ``model`` (``model/bench.py``) takes every parameter from block simulations at the corner it
 runs, on the extracted ``ota`` and ``switches`` with the schematic blocks: the OTA's open-loop gain over its output
 range, the follower's gain over its input range, the leakage, capacitance and zero-bias conductance of each held
-node, the switches' charge and the noise densities. C between the OTA output and ``pd`` is read from the extracted
-netlist, with the MIM device simulated at the corner. The bench then runs 10 ms of its own transistor frame at
-2 pA and compares its slope with the model's.
+node, the switches' charge and the noise densities. C between the OTA output and ``pd`` is the charge that a
+small signal on the OTA output pushes into ``pd`` on the extracted netlists, with the MIM device at the corner.
+The bench then runs 10 ms of its own transistor frame at 2 pA and compares its slope with the model's.
 
 .. list-table:: Model figures, bench ``model``
    :header-rows: 1

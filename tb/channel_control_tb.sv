@@ -138,6 +138,7 @@ module channel_control_tb;
         end else if (prior == INTEGRATE) begin
           expect_length("empty after integration", length, EMPTY_CYCLES);
         end else if (trim_done !== 1'b1 && trials == 0 && primes == PRIME_PASSES) begin
+          // the search spends one more cycle leaving the priming passes
           expect_length("hand-over and empty before the first trial", length, HANDOVER_CYCLES + EMPTY_CYCLES + 1);
         end else if (trim_done !== 1'b1) begin
           expect_length("hand-over and empty between trim windows", length, HANDOVER_CYCLES + EMPTY_CYCLES);
@@ -248,7 +249,7 @@ module channel_control_tb;
         code_slipped = 1'b1;
       end
 
-      // final code and no comparator clock after the trim
+      // final code after the trim
       if (trim_done === 1'b1) begin
         if (!done_seen) begin
           done_seen = 1'b1;

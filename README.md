@@ -160,7 +160,7 @@ the noise gain 1 + (Cpd + Cin)/Cf and through the follower's gain at each level,
 the noise terms under the double-sampling weight. The command bench `model` (`model/bench.py`) simulates the
 extracted `ota` and `switches` with the schematic blocks at the corner it runs, for the OTA's and the follower's
 gain over their range, the leakage, capacitance and zero-bias conductance of each held node, the switches' charge
-and the noise densities, and reads C between the OTA output and `pd` from the extracted netlist. It runs the model
+and the noise densities, among them C between the OTA output and `pd` on the extracted netlists. It runs the model
 and 10 ms of its own transistor frame at 2 pA, and prints the slope difference with the model's figures:
 
 | Model figure | tt | ss_cold | ff_hot |
