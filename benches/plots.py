@@ -21,6 +21,9 @@ CORNER = "tt"
 VDD = 1.8
 LOOPS = ["mag_az", "phase_az", "mag_reset", "phase_reset", "mag_int", "phase_int"]
 VREF_CASES = {1: "vref buffer"}
+LADDER_PARTS = {"ptat": "ladder current, PTAT part", "vbe": "ladder current, VBE part"}
+# above this the feedback gate's capacitance loads the voltage injection, so the ratio no longer shows the loop
+LADDER_TOP_HZ = 500e3
 
 
 def crossings(time, values, level, rising=True):
@@ -108,7 +111,7 @@ def plot_trim(waves, vdd, path):
     save(figure, path)
 
 
-def plot_loops(loops, vref_loops, path):
+def plot_loops(loops, vref_loops, ladder_loops, path):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7.5, 6), sharex=True)
     for key, label in (("az", "auto-zero"), ("reset", "reset"), ("int", "integrate")):
         magnitude.semilogx(loops["scale"], loops[f"mag_{key}"], label=label)
@@ -116,10 +119,14 @@ def plot_loops(loops, vref_loops, path):
     for case, (columns, label) in vref_loops.items():
         magnitude.semilogx(columns["scale"], columns["loop_db"], label=label, linestyle="--")
         phase.semilogx(columns["scale"], columns["loop_deg"], label=label, linestyle="--")
+    for part, (columns, label) in ladder_loops.items():
+        part_columns = window(columns, 0.0, LADDER_TOP_HZ)
+        magnitude.semilogx(part_columns["scale"], part_columns[f"{part}_db"], label=label, linestyle=":")
+        phase.semilogx(part_columns["scale"], part_columns[f"{part}_deg"], label=label, linestyle=":")
     magnitude.axhline(0, color="grey", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_ylim(-60, 140)
-    magnitude.set_title(f"loop gain of the OTA's three loops and of the vref buffer ({CORNER})")
+    magnitude.set_title(f"loop gain of the OTA's three loops and of the bias block's three ({CORNER})")
     magnitude.legend(loc="upper right", fontsize="small")
     magnitude.grid(alpha=0.3)
     phase.axhline(-180, color="grey", linewidth=0.6, linestyle=":")
@@ -169,7 +176,10 @@ def main(argv=None):
         vref_loops = {case: (read_columns(runs / "vref" / CORNER / f"vref_loop_{case}.txt",
                                           ["loop_db", "loop_deg"]), label)
                       for case, label in VREF_CASES.items()}
-        plot_loops(loops, vref_loops, out / "loop-gain.png")
+        ladder_loops = {part: (read_columns(runs / "vref" / CORNER / f"ladder_loop_{part}.txt",
+                                            [f"{part}_db", f"{part}_deg"]), label)
+                        for part, label in LADDER_PARTS.items()}
+        plot_loops(loops, vref_loops, ladder_loops, out / "loop-gain.png")
         plot_noise(read_raw(runs / "noise" / CORNER / "noise.raw"), 0.25, out / "noise-density.png")
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -145,6 +145,7 @@ meas ac ptat_phase find ptat_deg when ptat_db=0 fall=1
 let pm_ladder_ptat_deg = 180 + ptat_phase
 set pm_ladder_ptat_deg = "$&pm_ladder_ptat_deg"
 echo "ptat part of the ladder current: unity at $&ptat_unity Hz"
+wrdata ladder_loop_ptat.txt ptat_db ptat_deg
 destroy all
 alter vinj_ptat ac = 0
 alter vinj_vbe ac = 1
@@ -157,6 +158,7 @@ meas ac vbe_phase find vbe_deg when vbe_db=0 fall=1
 let pm_ladder_vbe_deg = 180 + vbe_phase
 set pm_ladder_vbe_deg = "$&pm_ladder_vbe_deg"
 echo "vbe part of the ladder current: unity at $&vbe_unity Hz"
+wrdata ladder_loop_vbe.txt vbe_db vbe_deg
 destroy all
 alter vinj_vbe ac = 0
 
