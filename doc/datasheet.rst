@@ -532,14 +532,14 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - ff_hot
    * - Model slope against the transistor frame (%)
      - -2 to 2
-     - -0.039
-     - -0.026
+     - -0.058
      - -0.043
+     - -0.067
    * - Gain at 2 pA over 250 ms (V/s)
      - 1.9 to 2.1 at tt, 1.69 to 2.39
      - 1.974
      - 1.756
-     - 2.236
+     - 2.235
    * - Slope against 1/C (%)
      -
      - -0.81
@@ -562,11 +562,11 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - 241.1
 
 The model's noise leaves out the bias and ``vref`` term of the noise bench (33 uV at tt), and its OTA and follower
-terms (120 and 71 uV at tt) read above the noise bench's (112 and 67 uV), so its total is 3 to 6 % above the
-transistor estimate. Its offset leaves out
-the comparator's offset and the kicks of ``vref`` during evaluation, and is not compared with the transistors.
-The planted fault ``follower_bulk_to_vss`` ties the follower's bulk to ``vss``, which lowers the model's gain to
-1.686 V/s at tt and 1.499 V/s at ss_cold, outside the rows ``model_gain_typical`` and ``model_gain``.
+terms (120 and 71 uV at tt) read above the noise bench's (112 and 67 uV), so its total is 2 to 6 % above the
+transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref`` during evaluation,
+and is not compared with the transistors. The planted fault ``follower_bulk_to_vss`` ties the follower's bulk to
+``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.499 V/s at ss_cold in the fault runs of
+``signoff run signoff/channel.toml``, outside the rows ``model_gain_typical`` and ``model_gain``.
 
 The records too long for the transistors come from the model at tt (``make records``, page ``doc/records.rst``).
 From 0.2 to 2 pA the output stays within ±0.061 mV of a straight line over the full frame, and from 5 pA up the

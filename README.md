@@ -106,8 +106,8 @@ held `vref`) and 10 samples (trim) at tt.
 | Phase margin of the ladder current's two loops, worse of the two (deg) | 60 | 83.3 | 83.5 | 82.4 | schematic | met |
 | Smaller share of the ladder current in either loop after a supply ramp | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
-| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.039 | -0.026 | -0.043 | extracted | met |
-| Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.236 | model | met |
+| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.058 | -0.043 | -0.067 | extracted | met |
+| Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.235 | model | met |
 
 The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
 and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
@@ -171,7 +171,8 @@ and 10 ms of its own transistor frame at 2 pA, and prints the slope difference w
 | output noise (uV rms) | 154.6 | 140.1 | 241.1 |
 
 The model's noise leaves out the noise bench's bias and `vref` term. The planted fault `follower_bulk_to_vss` ties
-the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.499 V/s at ss_cold, outside
+the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.499 V/s at ss_cold in the
+fault runs of `signoff run signoff/channel.toml`, outside
 the rows `model_gain_typical` and `model_gain`. `make records` writes the model's full-frame records at tt into
 `doc/records.rst`: the output stays within 0.061 mV of a straight line from 0.2 to 2 pA and leaves its span from
 5 pA up, and 20,000 seeded frames give 156.2 uV rms against the model's 154.6 uV.
