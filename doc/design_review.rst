@@ -211,7 +211,7 @@ checked against the built circuit and its runs.
      - Fails a row
      - The halves are weighted 0.61 and 0.39 uA, 1.0 uA in all. The ``vref`` bench now breaks each loop at its
        amplifier's feedback gate (phase margin 82 to 85 degrees at the three corners), and the start-up bench
-       shows the smaller half carrying at least 0.34 of the current at the end of both supply ramps.
+       shows the smaller half carrying at least 0.33 of the current at the end of both supply ramps.
      - ``vref`` (rows ``ladder_ptat_phase_margin`` and ``ladder_vbe_phase_margin``), ``startup`` (row
        ``ladder_startup``), ``dac`` (rows ``dac_span``, ``dac_top`` and ``dac_bottom``)
    * - R22
