@@ -239,9 +239,11 @@ checked against the built circuit and its runs.
        within 0.3 V of the supply in 7 ms at ff_hot. The next frame's input offset is then -2.7 mV at ff_hot
        (+0.07 mV at tt, +0.21 mV at ss_cold).
      - Fails a row in the next frame
-     - None yet. The frame after next starts from an ``h`` within 20 mV and meets the offset row, so the channel
-       recovers in one frame, as the datasheet states.
-     - ``overrange`` (row ``overrange_recovery``, and the figure ``offset_next_mv``)
+     - None yet. At the three corners the frame after next starts from an ``h`` within 20 mV and meets the offset
+       row, so the channel recovers in one frame, as the datasheet states. At ff, 1.98 V, 70 C with high passives
+       that frame still reads -0.59 mV, which stands in ``signoff/pending``. A faster aux loop or a longer
+       auto-zero after a rail would mend it.
+     - ``overrange`` (row ``overrange_recovery``, and the figure ``offset_next_mv``); ``make crossings``
    * - R25
      - The plan's noise terms, summed, give about 250 uV at ff_hot before the buffer's own noise, which reaches
        ``pd`` through S2's off-state conductance.

@@ -16,3 +16,8 @@ The circuit was not changed. A longer auto-zero after every frame would change t
 weaker pfet leaks all the same over a 250 ms rail. The frame after next starts within 20 mV and gave -0.25 mV at
 ff_hot, so the channel recovers in one frame. The row ``overrange_recovery`` holds that second frame within
 0.5 mV, and the datasheet states the recovery.
+
+At the crossings (``make crossings``, ``doc/crossings.rst``) the second frame misses at ff, 1.98 V, 70 C with
+high passives, with -0.59 mV. There ``h`` followed ``out`` to 1.52 V and the first frame read -7.9 mV. After the
+charge sharing as Saux closes, ``h`` settles with a time constant of about 1.4 us, so four cycles leave about a
+sixteenth of its error. The case stands in ``signoff/pending``. No change has been tried yet.

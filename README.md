@@ -115,8 +115,8 @@ ground. Three sizing and capacitor attempts left it in place (note "Switch overl
 
 After a frame that drives the integrator to the supply, Saux's pfet, which then has no gate drive, lets `h`
 follow `out` by up to 1 V at ff_hot, and four auto-zero cycles cannot bring it back. The next frame starts with
--2.7 mV of input offset at ff_hot, and the one after it is back within the row (note "Recovery from an
-over-range frame").
+-2.7 mV of input offset at ff_hot, and the one after it is back within the row at the three corners (note
+"Recovery from an over-range frame"), though not at one crossing (below).
 
 The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
 bench was solved with KLU, its operating points at gmin 1e-16 S did not converge on the extracted `switches` and
@@ -148,8 +148,10 @@ temperature and passives, outside CI, and writes every figure to `doc/crossings.
 row holds at every crossing, except the switch overlap during the supply ramp (978 to 1384 ns), as at the corners, and the two rows
 that the specification states at the typical corner only: the
 typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969 V/s at the two tt crossings) and the
-supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). Two cases failed
-on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended
+supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). The recovery
+from an over-range frame misses its row at ff, 1.98 V, 70 C with high passives: the first frame after the rail
+starts with -7.9 mV of input offset and the second with -0.59 mV, against 0.5 mV, which stands in
+`signoff/pending`. Two cases failed on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended
 by wider Saux and Sr, now 83.7) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
 
 ### Model
