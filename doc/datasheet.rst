@@ -258,22 +258,22 @@ The corners are those of the specification:
      - ``channel``
    * - Input offset after trim, worst of 10 mismatch samples (mV)
      - -0.5 to 0.5
-     - -0.18
+     - -0.21
      -
      -
      - extracted
      - ``trim``
    * - Input offset after auto-zero, 3 sigma of 30 samples (mV)
      - 3
-     - 0.64
-     - 0.96 (1)
+     - 0.58
+     - 0.94 (1)
      -
      - extracted
      - ``offset``
    * - Reset-switch leakage into ``pd``, 0.5 V across the switch (fA)
      - 50
      - 0.045
-     - 0.0035
+     - 0.0087
      - 4.19
      - extracted
      - ``leakage`` (``signoff/core.toml``)
@@ -349,7 +349,7 @@ The corners are those of the specification:
      - ``startup``
    * - ``vref`` when Sp opens against 1 ms later, worst of 30 samples (mV)
      - 0.1
-     - 0.003
+     - 0.0045
      -
      -
      - extracted
@@ -565,7 +565,7 @@ The model's noise leaves out the bias and ``vref`` term of the noise bench (33 u
 terms (120 and 71 uV at tt) read above the noise bench's (112 and 67 uV), so its total is 2 to 6 % above the
 transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref`` during evaluation,
 and is not compared with the transistors. The planted fault ``follower_bulk_to_vss`` ties the follower's bulk to
-``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.499 V/s at ss_cold in the fault runs of
+``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the fault runs of
 ``signoff run signoff/channel.toml``, outside the rows ``model_gain_typical`` and ``model_gain``.
 
 The records too long for the transistors come from the model at tt (``make records``, page ``doc/records.rst``).
@@ -621,11 +621,11 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - 24 cycles, checked by the logic bench
    * - Worst setup slack, both corners (ns)
      - at least 0
-     - 8.451
+     - 8.517
      - ``sh flow/run.sh`` (bench ``flow``)
    * - Worst hold slack, both corners (ns)
      - at least 0
-     - 0.148
+     - 0.168
      - ``sh flow/run.sh`` (bench ``flow``)
    * - Detailed-route violations
      - 0
@@ -633,7 +633,7 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - ``sh flow/run.sh`` (bench ``flow``)
    * - Cells, cell area and die area
      -
-     - 202 cells, 2,461 um2 in a 5,797 um2 die
+     - 203 cells, 2,459 um2 in a 5,800 um2 die
      - ``sh flow/run.sh``
 
 The worst setup slack is that of the 10 ns bound on ``rst_n``. The clocked paths have about 187 ns of slack at

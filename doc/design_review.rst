@@ -221,8 +221,8 @@ checked against the built circuit and its runs.
      - Degrades margin
      - None. A flip needs the residual within about 0.18 mV (3 sigma) of a code boundary, and it then ends one
        code away, so the trimmed offset stays within one step of the noiseless figure. The worst noiseless figure
-       is -0.19 mV, so the noise can bring it to about -0.39 mV, inside the 0.5 mV row and outside the 0.2 mV
-       stretch row.
+       is -0.21 mV, in the trim under mismatch, so the noise can bring it to about -0.41 mV, inside the 0.5 mV row
+       and outside the 0.2 mV stretch row.
      - estimate only, no run
    * - R23
      - In a frame Sp opens on the same edge that closes S1 and S2 for the reset, and Saux opens with S2 at the

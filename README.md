@@ -60,7 +60,7 @@ bottom plate on `out`. The junctions of the two wells, which Magic's extraction 
 
 `signoff run signoff/core.toml` (SIGNOFF PASS on this tree) finds no DRC error in Magic or KLayout and an LVS
 match for both cells (76 devices in `ota`, 57 in `switches`). The locked leakage row runs on the extracted
-`switches` and gives 0.045 fA at tt, 0.0035 fA at ss_cold and 4.19 fA at ff_hot against 50 fA. The planted fault
+`switches` and gives 0.045 fA at tt, 0.0087 fA at ss_cold and 4.19 fA at ff_hot against 50 fA. The planted fault
 `switch_well_no_deep_nwell` draws the T-switch's p-well without its deep n-well and is caught by LVS and by the
 leakage row. `ota` covers 32,530 um2 and `switches` 17,704 um2. The picture `doc/core-layout.png` is made by
 `layout/picture.py`.
@@ -82,11 +82,11 @@ held `vref`) and 10 samples (trim) at tt.
 | Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.969 | 1.751 | 2.227 | extracted | met |
 | Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.05 | -1.12 | -1.18 | extracted | met |
 | Offset after trim (mV) | -0.5 to 0.5 | -0.150 | -0.102 | -0.186 | extracted | met (stretch 0.2 met) |
-| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.18 worst | | | extracted | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.64 | | | extracted | met |
-| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.003 | | | extracted | met |
+| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.21 worst | | | extracted | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.58 | | | extracted | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0045 | | | extracted | met |
 | `vref` movement during a trial, worst of five (mV) | 0.05 | 0.015 | 0.030 | 0.018 | extracted | met |
-| Reset-switch leakage (fA) | 50 | 0.045 | 0.003 | 4.19 | extracted | met |
+| Reset-switch leakage (fA) | 50 | 0.045 | 0.0087 | 4.19 | extracted | met |
 | Output noise with double sampling (uV rms) | 300 | 150 | 137 | 227 | extracted | met |
 | Phase margin, auto-zero (deg) | 60 | 89.9 | 87.4 | 89.8 | extracted | met |
 | Phase margin, reset (deg) | 60 | 84.5 | 82.5 | 84.3 | extracted | met |
@@ -138,7 +138,7 @@ that .noise cannot give, each printed by the noise bench:
 | total | 150 | 137 | 227 |
 
 The same 30 auto-zero samples at ss_cold (`signoff sim signoff/channel.toml offset --corner ss_cold`, outside CI)
-gave 0.96 mV at 3 sigma, down from 1.87 mV before Saux and Sr were widened (note "Auto-zero switch resistance at low
+gave 0.94 mV at 3 sigma, down from 1.87 mV before Saux and Sr were widened (note "Auto-zero switch resistance at low
 supply").
 
 ### Crossings
@@ -173,7 +173,7 @@ and 10 ms of its own transistor frame at 2 pA, and prints the slope difference w
 | output noise (uV rms) | 154.6 | 140.1 | 241.1 |
 
 The model's noise leaves out the noise bench's bias and `vref` term. The planted fault `follower_bulk_to_vss` ties
-the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.499 V/s at ss_cold in the
+the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the
 fault runs of `signoff run signoff/channel.toml`, outside
 the rows `model_gain_typical` and `model_gain`. `make records` writes the model's full-frame records at tt into
 `doc/records.rst`: the output stays within 0.061 mV of a straight line from 0.2 to 2 pA and leaves its span from
@@ -194,10 +194,10 @@ fall of `rst_n`. The testbench counts 0 failures in 210 trims and 18 frames, and
 output bits. The planted fault `short_evaluate`, a trial's evaluate phase one cycle short, gives 1581 failures.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
-92 s). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at ff_n40C_1v95 with
-minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.451 ns (the 10 ns bound on
-`rst_n`), the worst hold slack 0.148 ns at the fast corner, and the detailed router leaves no violation. The
-block has 202 cells, 2,461 um2 of them, in a 5,797 um2 die.
+99 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC
+and at ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.517 ns (the 10 ns bound on
+`rst_n`), the worst hold slack 0.168 ns at the fast corner, and the detailed router leaves no violation. The
+block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die.
 
 Every row that is missed stands in `signoff/pending` with its figures and reasons, beside the four channels on one
 shared bias, which are not built yet. The datasheet,
