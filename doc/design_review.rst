@@ -189,7 +189,7 @@ checked against the built circuit and its runs.
      - None needed. The logic parks with ``rst`` and ``track`` high while ``rst_n`` is low and during the
        256-cycle wait, and ten empty and auto-zero passes run before the first trial (R12).
      - ``channel`` (rows ``vref_at_trim`` and ``offset_trimmed``), ``trim`` (row ``trim_mismatch``),
-       ``trim_high``; the logic bench checks the park levels and the ten passes
+       ``trim_high``, and the logic bench, which checks the park levels and the ten passes
    * - R19
      - The plan does not require the clock to run during the trim. A host that gates the clock until its first
        frame stalls the trim, and frames are ignored until it ends.
@@ -243,7 +243,7 @@ checked against the built circuit and its runs.
        row, so the channel recovers in one frame, as the datasheet states. At ff, 1.98 V, 70 C with high passives
        that frame still reads -0.59 mV, which stands in ``signoff/pending``. A faster aux loop or a longer
        auto-zero after a rail would mend it.
-     - ``overrange`` (row ``overrange_recovery``, and the figure ``offset_next_mv``); ``make crossings``
+     - ``overrange`` (row ``overrange_recovery``, and the figure ``offset_next_mv``) and ``make crossings``
    * - R25
      - The plan's noise terms, summed, give about 250 uV at ff_hot before the buffer's own noise, which reaches
        ``pd`` through S2's off-state conductance.

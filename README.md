@@ -149,10 +149,11 @@ row holds at every crossing, except the switch overlap during the supply ramp (9
 that the specification states at the typical corner only: the
 typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969 V/s at the two tt crossings) and the
 supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). The recovery
-from an over-range frame misses its row at ff, 1.98 V, 70 C with high passives: the first frame after the rail
-starts with -7.9 mV of input offset and the second with -0.59 mV, against 0.5 mV, which stands in
-`signoff/pending`. Two cases failed on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended
-by wider Saux and Sr, now 83.7) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
+from an over-range frame misses its row at ff, 1.98 V, 70 C with high passives. There the first frame after the
+rail starts with -7.9 mV of input offset and the second with -0.59 mV, against 0.5 mV, which stands in
+`signoff/pending`. Two cases failed on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C
+with low passives (58.8 degrees, mended by wider Saux and Sr, now 83.7) and the leakage bench's gmin check at ss,
+1.98 V, 0 C (mended by the KLU solver).
 
 ### Model
 
