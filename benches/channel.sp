@@ -1,23 +1,14 @@
 whole channel with the trim logic in the loop: start-up, trim search, a full-scale frame and a 2 pA frame
 
-.include ../cells/core.spice
-.include ../cells/channel.spice
-.include trim_logic.spice
+.include channel_power_up.spice
 
-* supply and logic inputs, with real edges and a source resistance in trim_logic.spice
-vsup vdd 0 pwl(0 0 10u {vdd})
-vrstn rst_n_src 0 pwl(0 0 12u 0 12.005u {vdd})
+* logic inputs, with real edges and a source resistance in trim_logic.spice
 vclk1 clk1 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
 vclk2 clk_src clk1 pulse(0 {vdd} 10.690m 5n 5n 495n 1u 40)
 vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0 10.7m 0 10.700005m {vdd} 10.703m {vdd} 10.703005m 0)
 
-* photodiode: 2 pF, 1 fA dark, 50 pA for the first frame and 2 pA for the second
-cpd pd 0 2p
-idark pd 0 1f
+* 50 pA for the first frame and 2 pA for the second
 iphoto pd 0 pwl(0 0 615u 0 616u 50p 10.515m 50p 10.516m 2p)
-
-xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
-cload out 0 10p
 
 * a second switches cell in integrate, for C between out and pd as drawn: out ramps 0.5 V at 100 V/s
 * while pd and every held node sit at a fixed 0.7 V, from a supply of its own

@@ -1,25 +1,16 @@
 recovery from an over-range frame: start-up and trim, a frame that drives the integrator to the supply, then two 2 pA frames
 
-.include ../cells/core.spice
-.include ../cells/channel.spice
-.include trim_logic.spice
+.include channel_power_up.spice
 
-* as the channel bench, with a third clock burst for the third frame
-vsup vdd 0 pwl(0 0 10u {vdd})
-vrstn rst_n_src 0 pwl(0 0 12u 0 12.005u {vdd})
+* the channel bench's clocks, with a third burst for the third frame
 vclk1 clk1 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
 vclk2 clk2 clk1 pulse(0 {vdd} 10.690m 5n 5n 495n 1u 40)
 vclk3 clk_src clk2 pulse(0 {vdd} 13.690m 5n 5n 495n 1u 40)
 vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0 10.7m 0 10.700005m {vdd} 10.703m {vdd}
 + 10.703005m 0 13.7m 0 13.700005m {vdd} 13.703m {vdd} 13.703005m 0)
 
-* 300 pA rails the integrator 3 ms into the first frame, which then holds out at the supply for 7 ms
-cpd pd 0 2p
-idark pd 0 1f
+* 300 pA rails the integrator 3 to 4 ms into the first frame, which then holds out at the supply for 6 ms or more
 iphoto pd 0 pwl(0 0 615u 0 616u 300p 10.515m 300p 10.516m 2p)
-
-xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
-cload out 0 10p
 
 .save v(pd) v(xdut.vref) v(xdut.h) v(xdut.integ) v(rst)
 

@@ -1,18 +1,8 @@
 * start-up, trim search and one frame with 1 ms of integration in the dark
-.include ../cells/core.spice
-.include ../cells/channel.spice
-.include trim_logic.spice
+.include channel_power_up.spice
 
-vsup vdd 0 pwl(0 0 10u {vdd})
-vrstn rst_n_src 0 pwl(0 0 12u 0 12.005u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
 vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0)
-
-cpd pd 0 2p
-idark pd 0 1f
-
-xdut vdd 0 pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q channel
-cload out 0 10p
 
 .save v(out) v(pd) v(xdut.vref) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4)
 
