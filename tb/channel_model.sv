@@ -7,8 +7,6 @@ module channel_model #(
     parameter real COMPARATOR_DELAY_NS = 20.0
 ) (
     input  logic       az,
-    input  logic       hold,
-    input  logic       rst,
     input  logic       track,
     input  logic       cmp_clk,
     input  logic [4:0] code,
