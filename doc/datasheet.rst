@@ -428,7 +428,8 @@ The corners are those of the specification:
 (1) From ``signoff sim signoff/channel.toml offset --corner ss_cold``, outside CI. (2) See Limitations.
 
 The limits are the specification's, and the rows on ``vref``, the DAC and its ladder current, the trial, the trim
-under mismatch, the recovery from an over-range frame and the switch overlap are the project's own. The specification holds the typical gain and the supply current at tt only.
+under mismatch, the recovery from an over-range frame and the switch overlap are the project's own. The
+specification holds the typical gain and the supply current at tt only.
 The benches are those of ``signoff/channel.toml``: each runs its deck in ``benches/`` at every corner, and the
 mismatch rows run 30 or 10 samples with fixed seeds at tt.
 
@@ -637,8 +638,9 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - ``sh flow/run.sh``
 
 The worst setup slack is that of the 10 ns bound on ``rst_n``. The clocked paths have about 187 ns of slack at
-the slow corner, as ``build/flow/timing.log`` of the same run reports. The planted fault ``short_evaluate`` shortens a trial's evaluate phase to 23 cycles (21.9 us at
-1.05 MHz), and the logic bench counts 1581 failures on it.
+the slow corner, as ``build/flow/timing.log`` of the same run reports. The planted fault ``short_evaluate``
+shortens a trial's evaluate phase to 23 cycles (21.9 us at 1.05 MHz), and the logic bench counts 1581 failures on
+it.
 
 .. image:: flow-layout.png
    :alt: the routed trim logic
@@ -667,8 +669,8 @@ row counts a switch as conducting while ``vref`` is still at ground. The row ``s
 and 1111 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
-A frame in which the photocurrent drives the integrator to the supply is not measured. With ``out`` at the
-supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at ff_hot, and four auto-zero cycles
+A frame whose photocurrent drives the integrator to the supply gives no reading, and it also disturbs the frames
+that follow it. With ``out`` at the supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at ff_hot, and four auto-zero cycles
 cannot bring it back. The next frame then starts with an input offset of up to -2.7 mV at ff_hot, and the frame
 after it meets the offset row again at the three corners (bench ``overrange``). At the crossing of ff, 1.98 V and
 70 C with high passives the two frames read -7.9 mV and -0.59 mV (``make crossings``), so there the channel needs
