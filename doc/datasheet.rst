@@ -670,11 +670,11 @@ and 1111 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
 A frame whose photocurrent drives the integrator to the supply gives no reading, and it also disturbs the frames
-that follow it. With ``out`` at the supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at ff_hot, and four auto-zero cycles
-cannot bring it back. The next frame then starts with an input offset of up to -2.7 mV at ff_hot, and the frame
-after it meets the offset row again at the three corners (bench ``overrange``). At the crossing of ff, 1.98 V and
-70 C with high passives the two frames read -7.9 mV and -0.59 mV (``make crossings``), so there the channel needs
-a third frame to recover.
+that follow it. With ``out`` at the supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at
+ff_hot, and four auto-zero cycles cannot bring it back. The next frame then starts with an input offset of up to
+-2.7 mV at ff_hot, and the frame after it meets the offset row again at the three corners (bench ``overrange``). At
+the crossing of ff, 1.98 V and 70 C with high passives the two frames read -7.9 mV and -0.59 mV (``make
+crossings``), so there the channel needs a third frame to recover.
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the DAC, the comparator and the follower are simulated from
