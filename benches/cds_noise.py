@@ -66,7 +66,7 @@ def device_totals(vectors):
 
 
 def block_of(name, top):
-    """The block that a device belongs to: the instance after top, or the one after the core.
+    """The block that a device belongs to: the instance after top, or the one after the slice and the core.
 
     A device placed in the core itself, such as a well junction of the switches, counts as the core's.
     """
@@ -74,6 +74,8 @@ def block_of(name, top):
     if top not in path:
         return "other"
     below = path[path.index(top) + 1:-1]
+    if below and below[0] == "xslice" and len(below) > 2:
+        below = below[1:]
     if below and below[0] == "xcore" and len(below) > 1:
         below = below[1:] if len(below) > 2 else ["core"]
     return below[0].removeprefix("x") if below else "other"

@@ -18,9 +18,9 @@ vcopy_out copy_out 0 pwl(0 0.7 20m 0.7 25m 1.2)
 vcopy_pd copy_pd 0 0.7
 vcopy_level copy_level 0 0.7
 
-.save v(out) v(pd) v(xdut.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy_pd)
-.save v(xdut.xcore.xswitches.g1) v(xdut.xcore.xswitches.g3)
-.save v(xdut.integ) v(xdut.h) v(az) v(hold) v(q)
+.save v(out) v(pd) v(xdut.xslice.vref) v(rst) v(track) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) i(vsup) i(vcopy_pd)
+.save v(xdut.xslice.xcore.xswitches.g1) v(xdut.xslice.xcore.xswitches.g3)
+.save v(xdut.xslice.integ) v(xdut.xslice.h) v(az) v(hold) v(q)
 
 .control
 tran 20n 32.8m 0 5u
@@ -37,7 +37,7 @@ meas tran copy_current avg i(vcopy_pd) from=21m to=24m
 let feedback_farad = abs(copy_current) / 100
 let slope_error_pct = 100 * (gain_vps * feedback_farad / 2p - 1)
 
-let offset = v(pd) - v(xdut.vref)
+let offset = v(pd) - v(xdut.xslice.vref)
 let early = reset_end + 0.1m
 meas tran offset_mean avg offset from=$&early to=$&window_start
 let offset_trim_mv = 1000 * offset_mean
@@ -50,8 +50,8 @@ let final = length(v(d0)) - 1
 let trim_code = 16 * (v(d4)[final] gt 0.9) + 8 * (v(d3)[final] gt 0.9) + 4 * (v(d2)[final] gt 0.9) + 2 * (v(d1)[final] gt 0.9) + (v(d0)[final] gt 0.9)
 
 * s1 and s3 gates both above a conducting level, whole run
-let conducting = v(xdut.vref) + 0.2
-let both = (v(xdut.xcore.xswitches.g1) gt conducting) * (v(xdut.xcore.xswitches.g3) gt conducting)
+let conducting = v(xdut.xslice.vref) + 0.2
+let both = (v(xdut.xslice.xcore.xswitches.g1) gt conducting) * (v(xdut.xslice.xcore.xswitches.g3) gt conducting)
 meas tran overlap_time integ both from=0 to=32.7m
 let overlap_ns = 1e9 * overlap_time
 meas tran overlap_powered integ both from=12u to=32.7m
@@ -59,8 +59,8 @@ let overlap_powered_ns = 1e9 * overlap_powered
 
 * vref at the first trim decision against its value after the trim
 meas tran first_decision when v(cmp_clk)=0.9 rise=1
-meas tran vref_first find v(xdut.vref) at=$&first_decision
-meas tran vref_late find v(xdut.vref) at=10.6m
+meas tran vref_first find v(xdut.xslice.vref) at=$&first_decision
+meas tran vref_late find v(xdut.xslice.vref) at=10.6m
 let vref_settle_mv = 1000 * abs(vref_first - vref_late)
 
 * vref against the held vp while each trial evaluates, from the fall of track to the strobe
@@ -68,8 +68,8 @@ let trial_vref_mv = 0
 foreach trial 1 2 3 4 5
   meas tran trial_start$trial when v(track)=0.9 fall=$trial
   meas tran trial_strobe$trial when v(cmp_clk)=0.9 rise=$trial
-  meas tran vref_start$trial find v(xdut.vref) at=trial_start$trial
-  meas tran vref_strobe$trial find v(xdut.vref) at=trial_strobe$trial
+  meas tran vref_start$trial find v(xdut.xslice.vref) at=trial_start$trial
+  meas tran vref_strobe$trial find v(xdut.xslice.vref) at=trial_strobe$trial
   let change = 1000 * abs(vref_strobe$trial - vref_start$trial)
   if change > trial_vref_mv
     let trial_vref_mv = change
@@ -81,9 +81,9 @@ print gain_vps slope_error_pct offset_trim_mv idd_ua trim_code overlap_ns overla
 * waveforms on a 1 us grid for the datasheet's plots
 set tranplot = $curplot
 let wave_out = v(out)
-let wave_integ = v(xdut.integ)
-let wave_h = v(xdut.h)
-let wave_vref = v(xdut.vref)
+let wave_integ = v(xdut.xslice.integ)
+let wave_h = v(xdut.xslice.h)
+let wave_vref = v(xdut.xslice.vref)
 let wave_code = 16 * (v(d4) gt 0.9) + 8 * (v(d3) gt 0.9) + 4 * (v(d2) gt 0.9) + 2 * (v(d1) gt 0.9) + (v(d0) gt 0.9)
 setplot new
 compose time start=0 stop=32.8m step=1u

@@ -1,5 +1,6 @@
 * the channel with the trim logic, the supply ramp, rst_n 2 us after it, the photodiode and the output load
 .include ../cells/core.spice
+.include ../cells/slice.spice
 .include ../cells/channel.spice
 .include trim_logic.spice
 

@@ -2,9 +2,10 @@ trim_dac testbench: pedestal at every code, centre tap and ladder ends
 
 vsupply vdd 0 {vdd}
 
-* reference current and vref from the bias block, as in the channel; the other two references go into
-* diodes like their blocks', and vsense measures the ladder's current into vref
-xbias vdd 0 vref_bias ib_ota ib_fol ib bias
+* ladder current and vref from the bias and a slice's buffer, as in the channel; the buffer's copies for the OTA
+* and the follower go into diodes like their blocks', and vsense measures the ladder's current into vref
+xbias vdd 0 vref_raw ib_slice 0 0 0 ib vdd vdd vdd bias
+xbuffer vdd 0 vref_raw vref_bias ib_slice ib_ota ib_fol vref_buffer
 vsense vref_bias vref 0
 xota_load ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollower_load ib_fol ib_fol 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

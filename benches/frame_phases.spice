@@ -2,6 +2,7 @@
 * window at 600 us, as in the channel bench; the comparator stays idle and the ladder sits at code 16, so
 * the frame starts from a mid-scale pedestal
 .include ../cells/core.spice
+.include ../cells/slice.spice
 .include ../cells/channel.spice
 .include trim_logic.spice
 

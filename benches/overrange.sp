@@ -12,7 +12,7 @@ vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0 10.7m 0 1
 * 300 pA rails the integrator 3 to 4 ms into the first frame, which then holds out at the supply for 6 ms or more
 iphoto pd 0 pwl(0 0 615u 0 616u 300p 10.515m 300p 10.516m 2p)
 
-.save v(pd) v(xdut.vref) v(xdut.h) v(xdut.integ) v(rst)
+.save v(pd) v(xdut.xslice.vref) v(xdut.xslice.h) v(xdut.xslice.integ) v(rst)
 
 .control
 tran 20n 14.8m 0 5u
@@ -20,7 +20,7 @@ tran 20n 14.8m 0 5u
 * each window's reset ends at the second fall of rst after its frame request
 meas tran next_reset_end when v(rst)=0.9 fall=2 td=10.69m
 meas tran later_reset_end when v(rst)=0.9 fall=2 td=13.69m
-let offset = v(pd) - v(xdut.vref)
+let offset = v(pd) - v(xdut.xslice.vref)
 let next_first = next_reset_end + 0.1m
 let next_last = next_reset_end + 1m
 meas tran offset_next avg offset from=$&next_first to=$&next_last
@@ -31,10 +31,10 @@ let offset_next_mv = 1000 * offset_next
 let offset_recovered_mv = 1000 * offset_later
 
 * h against vref as the rail ends, which the next auto-zero must bring back
-meas tran h_railed find v(xdut.h) at=10.69m
-meas tran vref_railed find v(xdut.vref) at=10.69m
+meas tran h_railed find v(xdut.xslice.h) at=10.69m
+meas tran vref_railed find v(xdut.xslice.vref) at=10.69m
 let h_railed_mv = 1000 * (h_railed - vref_railed)
-meas tran integ_railed find v(xdut.integ) at=10.69m
+meas tran integ_railed find v(xdut.xslice.integ) at=10.69m
 
 print offset_next_mv offset_recovered_mv h_railed_mv integ_railed
 .endc

@@ -2,14 +2,15 @@ phase margin of the three loops around the OTA output, by double injection at th
 
 * the channel with its loop opened between the drawn cells: ota_out is the OTA's output, integ the switches' out
 .subckt opened_channel vdd vss pd out integ ota_out h az hold rst track cmp_clk d0 d1 d2 d3 d4 q
-Xbias vdd vss vref ib_ota ib_fol ib_dac bias
+Xbias vdd vss vref_raw ib vss vss vss idac vdd vdd vdd bias
+Xbuffer vdd vss vref_raw vref ib ib_ota ib_fol vref_buffer
 Xota vdd vss vp pd vr h ota_out ib_ota ota
 Xswitches vdd vss integ pd h vr vref tap vp az hold rst track switches
 Xwell Xswitches.m vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
 Xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=130.3 perim=50.6
 Xwell_p tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=31.6
 Xdeep_p vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=37.7 perim=24.9
-Xdac vdd vss vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
+Xdac vdd vss vref idac d0 d1 d2 d3 d4 az tap trim_dac
 Xcomparator vdd vss integ h cmp_clk q comparator
 Xfollower vdd vss integ out ib_fol follower
 Cwire_pd pd vss 10f
@@ -19,6 +20,9 @@ Cwire_vr vr vss 10f
 Cwire_vp vp vss 10f
 Cwire_tap tap vss 10f
 Cwire_vref vref vss 30f
+Cwire_vref_raw vref_raw vss 20f
+Cwire_ib ib vss 10f
+Cwire_idac idac vss 10f
 .ends opened_channel
 
 vsup vdd 0 {vdd}

@@ -4,7 +4,8 @@
 
 * fast ramp
 Vfast vdd_fast 0 pwl(0 0 {tfast} {vdd})
-Xfast vdd_fast 0 vref_fast ib_ota_fast ib_fol_fast ib_dac_fast bias
+Xfast vdd_fast 0 vref_raw_fast ib_fast 0 0 0 ib_dac_fast vdd_fast vdd_fast vdd_fast bias
+Xbuffer_fast vdd_fast 0 vref_raw_fast vref_fast ib_fast ib_ota_fast ib_fol_fast vref_buffer
 Vota_fast ib_ota_fast ota_fast 0
 Vfol_fast ib_fol_fast fol_fast 0
 Vdac_fast ib_dac_fast dac_fast 0
@@ -21,7 +22,8 @@ Ccp_fast cp_fast 0 4p
 
 * slow ramp
 Vslow vdd_slow 0 pwl(0 0 {tslow} {vdd})
-Xslow vdd_slow 0 vref_slow ib_ota_slow ib_fol_slow ib_dac_slow bias
+Xslow vdd_slow 0 vref_raw_slow ib_slow 0 0 0 ib_dac_slow vdd_slow vdd_slow vdd_slow bias
+Xbuffer_slow vdd_slow 0 vref_raw_slow vref_slow ib_slow ib_ota_slow ib_fol_slow vref_buffer
 Vota_slow ib_ota_slow ota_slow 0
 Vfol_slow ib_fol_slow fol_slow 0
 Vdac_slow ib_dac_slow dac_slow 0

@@ -7,5 +7,5 @@ start-up and trim search from a discharged h on a channel that needs a high code
 ainvert az_d az_bar_d invert
 .model invert d_inverter rise_delay=1n fall_delay=1n
 abridge [az_bar_d] [az_bar] to_analog
-cinject az_bar xdut.h 53f
+cinject az_bar xdut.xslice.h 53f
 .end

@@ -4,7 +4,7 @@
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
 vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0)
 
-.save v(out) v(pd) v(xdut.vref) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4)
+.save v(out) v(pd) v(xdut.xslice.vref) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
 tran 20n 1.7m 0 5u
@@ -12,7 +12,7 @@ tran 20n 1.7m 0 5u
 meas tran reset_end when v(rst)=0.9 fall=last
 let early = reset_end + 0.1m
 let late = reset_end + 1m
-let offset = v(pd) - v(xdut.vref)
+let offset = v(pd) - v(xdut.xslice.vref)
 meas tran offset_mean avg offset from=$&early to=$&late
 let offset_trim_mv = 1000 * offset_mean
 

@@ -1,10 +1,11 @@
-vref buffer: phase margin, output impedance, charge kick, ladder load and current of the bias block's vref
+vref buffer: phase margin, output impedance, charge kick, ladder load and current of a slice's vref
 
 vsupply vdd 0 {vdd}
 
-* the bias block with its three reference currents: the OTA's and the follower's into diodes like their
-* blocks', the ladder's into the trim DAC, whose ladder centre and tree pfet wells hang on vref
-xbias vdd 0 vref ib_ota ib_fol ib_dac bias
+* the bias with one slice's buffer: the buffer's copies for the OTA and the follower into diodes like their
+* blocks', the ladder current into the trim DAC, whose ladder centre and tree pfet wells hang on vref
+xbias vdd 0 vref_raw ib 0 0 0 ib_dac vdd vdd vdd bias
+xbuffer vdd 0 vref_raw vref ib ib_ota ib_fol vref_buffer
 xota_load ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfol_load ib_fol ib_fol 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdac vdd 0 vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
@@ -42,7 +43,7 @@ itest 0 vref dc 0 ac 0
 * voltage injection at the buffer's feedback gate: the source bridges the 0.5 kohm feedback resistor, so its dc
 * value of 0 keeps the loop closed, and the loop gain is -v(vref)/v(vfb) with the gate's high impedance on
 * the return side
-vinj xbias.vfb vref dc 0 ac 0
+vinj xbuffer.vfb vref dc 0 ac 0
 vinj_ptat xbias.lpfb xbias.lpx dc 0 ac 0
 vinj_vbe xbias.lvfb xbias.lvx dc 0 ac 0
 
@@ -57,11 +58,11 @@ set high = "$&high"
 let vref_v = v(vref)
 set vref_v = "$&vref_v"
 * the buffer draws its current through the tail units XBT and the output source units XBS
-let itail = abs(@m.xbias.xbt1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xbt2.msky130_fd_pr__pfet_01v8_lvt[id])
-let itail = itail + abs(@m.xbias.xbt3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xbt4.msky130_fd_pr__pfet_01v8_lvt[id])
-let isource = abs(@m.xbias.xbs1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xbs2.msky130_fd_pr__pfet_01v8_lvt[id])
-let isource = isource + abs(@m.xbias.xbs3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xbs4.msky130_fd_pr__pfet_01v8_lvt[id])
-let isource = isource + abs(@m.xbias.xbs5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xbs6.msky130_fd_pr__pfet_01v8_lvt[id])
+let itail = abs(@m.xbuffer.xbt1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbuffer.xbt2.msky130_fd_pr__pfet_01v8_lvt[id])
+let itail = itail + abs(@m.xbuffer.xbt3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbuffer.xbt4.msky130_fd_pr__pfet_01v8_lvt[id])
+let isource = abs(@m.xbuffer.xbs1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbuffer.xbs2.msky130_fd_pr__pfet_01v8_lvt[id])
+let isource = isource + abs(@m.xbuffer.xbs3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbuffer.xbs4.msky130_fd_pr__pfet_01v8_lvt[id])
+let isource = isource + abs(@m.xbuffer.xbs5.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbuffer.xbs6.msky130_fd_pr__pfet_01v8_lvt[id])
 let ibuffer_ua = 1e6*(itail + isource)
 set ibuffer_ua = "$&ibuffer_ua"
 alter iladder dc = -0.3u
@@ -107,7 +108,7 @@ foreach case 1 2 3 4 5
   alter vinj ac = 1
   alter itest ac = 0
   ac dec 40 1 100meg
-  let loop = -v(vref)/v(xbias.vfb)
+  let loop = -v(vref)/v(xbuffer.vfb)
   let loop_db = db(loop)
   let loop_deg = 180*cph(loop)/pi
   meas ac unity when loop_db=0 fall=1

@@ -1,11 +1,10 @@
 .subckt channel vdd vss pd out az hold rst track cmp_clk d0 d1 d2 d3 d4 q
-Xbias vdd vss vref ib_ota ib_fol ib_dac bias
-Xcore vdd vss pd integ tap vref h az hold rst track ib_ota core
-Xdac vdd vss vref ib_dac d0 d1 d2 d3 d4 az tap trim_dac
-Xcomparator vdd vss integ h cmp_clk q comparator
-Xfollower vdd vss integ out ib_fol follower
+* the three spare reference pairs sit on their own rails, so they carry no current
+Xbias vdd vss vref_raw ib vss vss vss idac vdd vdd vdd bias
+Xslice vdd vss pd out vref_raw ib idac az hold rst track cmp_clk d0 d1 d2 d3 d4 q slice
 
 * wire estimates
-Cwire_tap tap vss 10f
-Cwire_vref vref vss 30f
+Cwire_vref_raw vref_raw vss 20f
+Cwire_ib ib vss 10f
+Cwire_idac idac vss 10f
 .ends channel

@@ -19,9 +19,10 @@ def test_opened_channel_is_the_channel_with_its_ota_output_apart():
     renamed = [" ".join(ports.get(word, word) for word in line.split()) for line in core]
     renamed = [line.replace(" integ ib_ota ota", " ota_out ib_ota ota").replace("cwire_out integ", "cwire_out integ")
                for line in renamed]
-    channel = [line for line in elements(ROOT / "cells" / "channel.spice", "channel") if not line.startswith("xcore ")]
+    slice_ = [line for line in elements(ROOT / "cells" / "slice.spice", "slice") if not line.startswith("xcore ")]
+    channel = [line for line in elements(ROOT / "cells" / "channel.spice", "channel") if not line.startswith("xslice ")]
     opened = elements(ROOT / "benches" / "stability.sp", "opened_channel")
-    assert opened == sorted(renamed + channel)
+    assert opened == sorted(renamed + slice_ + channel)
 
 
 def test_feedback_capacitor_copy_in_the_channel_bench_is_a_switches_cell_in_integrate():

@@ -4,7 +4,8 @@ follower gain over the ramp, and output noise with 10 pF, input from a source at
 .include @NETLIST@
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vref ib_ota ib_fol ib_dac bias
+xbias vdd 0 vref_raw ib 0 0 0 ib_dac vdd vdd vdd bias
+xbuffer vdd 0 vref_raw vref ib ib_ota ib_fol vref_buffer
 xdac vdd 0 vref ib_dac 0 0 0 0 vdd vdd tap trim_dac
 xotaload ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the ota's bias diode, so the bias runs at its own currents
 

@@ -3,6 +3,7 @@ the channel through priming windows and one frame with 2 pA, phases from bench s
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/core.spice
+.include @ROOT@/cells/slice.spice
 .include @ROOT@/cells/channel.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})
@@ -33,7 +34,7 @@ iphoto pd 0 2p
 xdut vdd 0 pd out az hold rst track low low low low low d4 q channel
 cload out 0 10p
 
-.save v(out) v(rst) v(pd) v(xdut.vref) v(xdut.integ)
+.save v(out) v(rst) v(pd) v(xdut.xslice.vref) v(xdut.xslice.integ)
 
 .control
 set num_threads=1
@@ -43,8 +44,8 @@ let begin = reset_end + @BEGIN@
 let end = reset_end + @END@
 meas tran out_begin find v(out) at=$&begin
 meas tran out_end find v(out) at=$&end
-meas tran integ_begin find v(xdut.integ) at=$&begin
-meas tran integ_end find v(xdut.integ) at=$&end
+meas tran integ_begin find v(xdut.xslice.integ) at=$&begin
+meas tran integ_end find v(xdut.xslice.integ) at=$&end
 let window = end - begin
 let frame_slope = (out_end - out_begin) / window
 let integ_slope = (integ_end - integ_begin) / window

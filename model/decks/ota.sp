@@ -4,7 +4,8 @@ ota open-loop gain, nulling gain, unity-gain frequency and input noise, inputs a
 .include @NETLIST@
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vref ib_ota ib_fol ib_dac bias
+xbias vdd 0 vref_raw ib 0 0 0 ib_dac vdd vdd vdd bias
+xbuffer vdd 0 vref_raw vref ib ib_ota ib_fol vref_buffer
 xdac vdd 0 vref ib_dac 0 0 0 0 vdd vdd tap trim_dac
 xfollower vdd 0 out follower_out ib_fol follower
 cfollower follower_out 0 10p

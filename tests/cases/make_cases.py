@@ -141,6 +141,8 @@ def main():
     logic_tree("logic_no_failures", "tb/channel_control_tb.sv", '$display("failures = %0d", failures);', "",
                "the testbench prints no figure")
     logic_tree("logic_fatal", "tb/channel_control_tb.sv", "$finish(0);", "$fatal(1);", "the bench stops with $fatal")
+    logic_tree("logic_shared_decision", "rtl/trim_search.sv", "if (!q[slice])", "if (!q[0])",
+               "every slice's search reads the decision of slice 0")
 
     # flow summaries as flow/timing.tcl writes them, and router reports and logs as the detailed router writes them
     def timing(slow_setup, slow_hold, fast_setup, fast_hold, problems=0, drop=None):
@@ -245,11 +247,15 @@ def model_cases():
     print("model_stub_header.spice: vdd 1.8 V, open well diodes, a mim of 2 fF/um^2 and an nfet of 100 kohm")
     cells = [
         "* stand-ins for the cells, written by tests/cases/make_cases.py",
-        ".subckt bias vdd vss vref ib_ota ib_fol ib_dac",
-        "vref vref vss 0.7",
+        ".subckt bias vdd vss vref_raw ib0 ib1 ib2 ib3 idac0 idac1 idac2 idac3",
+        "vref vref_raw vss 0.7",
+        "rib ib0 vss 1meg",
+        "rdac idac0 vss 1meg",
+        ".ends",
+        ".subckt vref_buffer vdd vss vref_raw vref ib ib_ota ib_fol",
+        "ebuffer vref vss vref_raw vss 1",
         "rota ib_ota vss 1meg",
         "rfol ib_fol vss 1meg",
-        "rdac ib_dac vss 1meg",
         ".ends",
         ".subckt trim_dac vdd vss vref ib d0 d1 d2 d3 d4 az tap",
         "rtap tap vref 1k",
