@@ -1,5 +1,5 @@
 PYTHON ?= python3
-RTL := rtl/channel_pkg.sv rtl/frame_sequencer.sv rtl/trim_search.sv rtl/channel_control.sv
+RTL := $(addprefix rtl/,$(file < rtl/sources.txt))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_1v62_70c,ss_1v98_0c,ss_1v62_0c_low,ff_1v98_70c_high,tt_1v62_70c,tt_1v98_0c
@@ -18,11 +18,12 @@ deps:
 tables: deps
 	$(PYTHON) tables/device_tables.py --out build/tables
 
-rtl: build/rtl/channel_control.vvp
+rtl: build/rtl/channel_control.vvp build/rtl/quad_control.vvp
 
-build/rtl/channel_control.vvp: $(RTL)
+# d_cosim takes the ports of the first top module it finds, so each build names its own
+build/rtl/%.vvp: $(RTL) rtl/sources.txt
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s $* -o $@ $(RTL)
 
 # the drawn core; the GDS stays in build/
 layout: deps
@@ -32,7 +33,8 @@ sim: deps rtl layout
 	signoff sim signoff/channel.toml channel --corner tt
 
 logic: deps
-	sh tb/run.sh
+	sh tb/run.sh 1
+	sh tb/run.sh 4
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -63,7 +65,7 @@ FLOW_GDS := build/flow/results/sky130hd/channel_control/base/6_final.gds
 flow: deps
 	sh flow/run.sh
 
-$(FLOW_GDS): $(RTL) flow/config.mk flow/channel_control.sdc flow/run.sh flow/timing.tcl
+$(FLOW_GDS): $(RTL) rtl/sources.txt flow/config.mk flow/channel_control.sdc flow/run.sh flow/timing.tcl
 	sh flow/run.sh
 
 flow-plot: $(FLOW_GDS)

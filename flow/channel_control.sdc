@@ -1,5 +1,3 @@
-current_design channel_control
-
 set period 952.0
 
 create_clock -name clk -period $period [get_ports clk]

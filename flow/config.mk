@@ -4,7 +4,7 @@ CELL_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = channel_control
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,channel_pkg.sv frame_sequencer.sv trim_search.sv channel_control.sv)
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,$(file < $(PROJECT_DIR)/rtl/sources.txt))
 export SDC_FILE = $(PROJECT_DIR)/flow/channel_control.sdc
 export SYNTH_HDL_FRONTEND = slang
 

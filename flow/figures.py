@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 
@@ -90,7 +91,8 @@ def main():
     if logged != violations:
         fail(f"{args.drc} lists {violations} violations and {args.route_log} counts {logged}")
     if values["constraint_problems"]:
-        fail("check_setup found unconstrained or unclocked paths, see build/flow/timing.log")
+        log = os.path.join(os.path.dirname(args.timing), "timing.log")
+        fail(f"check_setup found unconstrained or unclocked paths, see {log}")
 
     print(f"setup_slack_ns = {min(slacks[c, 'setup'] for c in CORNERS):.3f}")
     print(f"hold_slack_ns = {min(slacks[c, 'hold'] for c in CORNERS):.3f}")

@@ -2,18 +2,20 @@
 
 module channel_control
   import channel_pkg::*;
-(
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       frame,
-    input  logic       q,
-    output logic       az,
-    output logic       hold,
-    output logic       rst,
-    output logic       track,
-    output logic       cmp_clk,
-    output logic [4:0] code,
-    output logic       trim_done
+#(
+    parameter int CHANNELS = 1
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  frame,
+    input  logic [CHANNELS-1:0]   q,
+    output logic                  az,
+    output logic                  hold,
+    output logic                  rst,
+    output logic                  track,
+    output logic                  cmp_clk,
+    output logic [5*CHANNELS-1:0] code,
+    output logic                  trim_done
 );
 
   logic [2:0] frame_sync;
@@ -32,7 +34,9 @@ module channel_control
 
   assign frame_rise = frame_sync[1] && !frame_sync[2];
 
-  trim_search search (
+  trim_search #(
+      .CHANNELS(CHANNELS)
+  ) search (
       .clk,
       .rst_n,
       .q,

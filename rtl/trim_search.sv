@@ -3,18 +3,19 @@
 module trim_search
   import channel_pkg::*;
 #(
+    parameter int CHANNELS = 1,
     parameter int SETTLE_CYCLES = 256,
     parameter int PRIME_PASSES = 10
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       q,
-    input  logic       busy,
-    input  logic       deciding,
-    output logic       start,
-    output window_t    window,
-    output logic [4:0] code,
-    output logic       done
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic [CHANNELS-1:0]   q,
+    input  logic                  busy,
+    input  logic                  deciding,
+    output logic                  start,
+    output window_t               window,
+    output logic [5*CHANNELS-1:0] code,
+    output logic                  done
 );
 
   localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES);
@@ -30,7 +31,7 @@ module trim_search
   state_t state;
   logic [SETTLE_BITS-1:0] settle_count;
   logic [PASS_BITS-1:0] passes;
-  logic [4:0] result;
+  logic [CHANNELS-1:0][4:0] result;
   logic [4:0] bit_mask;
   logic       waiting;
 
@@ -39,8 +40,11 @@ module trim_search
     else window = PRIME;
   end
 
-  // trial code is the result so far with the bit under test set
-  assign code = state == SEARCH ? (result | bit_mask) : result;
+  // each slice's trial code is its own result so far with the bit under test set
+  for (genvar slice = 0; slice < CHANNELS; slice++) begin : slices
+    assign code[5*slice+:5] = state == SEARCH ? (result[slice] | bit_mask) : result[slice];
+  end
+
   assign done = state == FINISHED;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -75,14 +79,16 @@ module trim_search
           end
         end
 
-        // one bit a trial, most significant first; q high means the pedestal is too large
+        // one bit a trial, most significant first, for every slice at the same strobe; q high means the pedestal
+        // is too large
         SEARCH: begin
           if (!waiting && !busy && !start) begin
             start <= 1'b1;
             waiting <= 1'b1;
           end else if (waiting && deciding) begin
             waiting <= 1'b0;
-            if (!q) result <= result | bit_mask;
+            for (int slice = 0; slice < CHANNELS; slice++)
+              if (!q[slice]) result[slice] <= result[slice] | bit_mask;
             bit_mask <= bit_mask >> 1;
             if (bit_mask == 5'b00001) state <= FINISHED;
           end

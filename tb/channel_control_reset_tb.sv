@@ -1,23 +1,48 @@
 `timescale 1ns / 1ps
 
-module channel_control_reset_tb;
+module channel_control_reset_tb #(
+    parameter int CHANNELS = 1
+);
 
   localparam real PERIOD_NS = 1000.0;
   localparam int TRIM_LIMIT_CYCLES = 2000;
-  localparam int OUTPUTS = 11;
+  localparam int OUTPUTS = 6 + 5 * CHANNELS;
 
   // rst_n powers up unknown and falls at 1 ns, before the first clock edge
   logic clk = 1'b0;
   logic rst_n;
   logic frame = 1'b0;
-  logic q;
+  wire [CHANNELS-1:0] q;
   logic az, hold, rst, track, cmp_clk, trim_done;
-  logic [4:0] code;
+  logic [5*CHANNELS-1:0] code;
 
-  channel_control dut (.*);
+  channel_control #(
+      .CHANNELS(CHANNELS)
+  ) dut (
+      .*
+  );
 
-  // q comes from the model's latch, which powers up unknown
-  channel_model channel (.*);
+  // q comes from the models' latches, which power up unknown
+  real offset_mv[CHANNELS];
+  event offsets_set;
+
+  for (genvar slice = 0; slice < CHANNELS; slice++) begin : slices
+    channel_model channel (
+        .az,
+        .track,
+        .cmp_clk,
+        .code(code[5*slice+:5]),
+        .q(q[slice])
+    );
+
+    always @(offsets_set) channel.offset_mv = offset_mv[slice];
+  end
+
+  // slices 0.45 mV apart
+  task automatic set_offsets(input real first_mv);
+    for (int slice = 0; slice < CHANNELS; slice++) offset_mv[slice] = first_mv - 0.45 * slice;
+    ->offsets_set;
+  endtask
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -26,8 +51,7 @@ module channel_control_reset_tb;
   logic [OUTPUTS-1:0] outputs;
   logic [OUTPUTS-1:0] unknown = '0;
   realtime first_unknown_ns[OUTPUTS];
-  string names[OUTPUTS] = '{"trim_done", "code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "cmp_clk", "track",
-                           "rst", "hold", "az"};
+  string names[OUTPUTS];
 
   assign outputs = {az, hold, rst, track, cmp_clk, code, trim_done};
 
@@ -72,7 +96,15 @@ module channel_control_reset_tb;
 
   initial begin
     int count;
-    channel.offset_mv = 0.7;
+    names[0] = "trim_done";
+    for (int bit_index = 0; bit_index < 5 * CHANNELS; bit_index++)
+      names[1+bit_index] = $sformatf("code[%0d]", bit_index);
+    names[OUTPUTS-5] = "cmp_clk";
+    names[OUTPUTS-4] = "track";
+    names[OUTPUTS-3] = "rst";
+    names[OUTPUTS-2] = "hold";
+    names[OUTPUTS-1] = "az";
+    set_offsets(0.7);
 
     // power-up reset, then a trim and two frames
     #1 rst_n = 1'b0;
@@ -83,7 +115,7 @@ module channel_control_reset_tb;
     request_frame();
 
     // resets during an integration and in the middle of a trial
-    channel.offset_mv = -1.3;
+    set_offsets(-1.3);
     @(negedge clk);
     #(PERIOD_NS / 4.0) rst_n = 1'b0;
     repeat (3) @(posedge clk);

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module channel_control_tb;
+module channel_control_tb #(
+    parameter int CHANNELS = 1
+);
 
   localparam real SLOW_PERIOD_NS = 1000.0 / 0.95;
   localparam real FAST_PERIOD_NS = 1000.0 / 1.05;
@@ -25,13 +27,37 @@ module channel_control_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic frame = 1'b0;
-  logic q;
+  wire [CHANNELS-1:0] q;
   logic az, hold, rst, track, cmp_clk, trim_done;
-  logic [4:0] code;
+  logic [5*CHANNELS-1:0] code;
 
-  channel_control dut (.*);
+  channel_control #(
+      .CHANNELS(CHANNELS)
+  ) dut (
+      .*
+  );
 
-  channel_model channel (.*);
+  // one channel model a slice
+  real offset_mv[CHANNELS];
+  real vp_mv[CHANNELS];
+  event offsets_set;
+
+  for (genvar slice = 0; slice < CHANNELS; slice++) begin : slices
+    channel_model channel (
+        .az,
+        .track,
+        .cmp_clk,
+        .code(code[5*slice+:5]),
+        .q(q[slice])
+    );
+
+    always @(offsets_set) channel.offset_mv = offset_mv[slice];
+    always @(channel.vp_mv) vp_mv[slice] = channel.vp_mv;
+  end
+
+  function automatic real pedestal_mv(input logic [4:0] level);
+    return slices[0].channel.pedestal_mv(level);
+  endfunction
 
   // clock, stopped by clock_run at whatever level it has
   real period_ns = SLOW_PERIOD_NS;
@@ -52,6 +78,13 @@ module channel_control_tb;
     failures++;
     $display("FAIL at %0.3f us, clock period %0.1f ns, %s: %s", $realtime / 1000.0, period_ns, scenario, message);
   endtask
+
+  function automatic string codes_text(input logic [5*CHANNELS-1:0] codes);
+    string text;
+    text = $sformatf("%0d", codes[4:0]);
+    for (int slice = 1; slice < CHANNELS; slice++) text = $sformatf("%s %0d", text, codes[5*slice+:5]);
+    return text;
+  endfunction
 
   function automatic logic [4:0] trial_code(input logic [4:0] final_code, input int trial);
     logic [4:0] decided;
@@ -98,10 +131,10 @@ module channel_control_tb;
   int request_edge = 0;
   int az_fall_edge = 0;
   realtime track_fall_ns = 0.0;
-  logic [4:0] held_code = '0;
+  logic [5*CHANNELS-1:0] held_code = '0;
   logic code_slipped = 1'b0;
-  logic [4:0] expected_code = '0;
-  logic [4:0] frozen_code = '0;
+  logic [5*CHANNELS-1:0] expected_code = '0;
+  logic [5*CHANNELS-1:0] frozen_code = '0;
   logic done_seen = 1'b0;
 
   always @(posedge clk) begin
@@ -161,9 +194,11 @@ module channel_control_tb;
             if (trim_done === 1'b1) fail("trial after the trim");
             else if (trials == 0 && primes != PRIME_PASSES)
               fail($sformatf("%0d priming passes before the first trial, expected %0d", primes, PRIME_PASSES));
-            if (trials < TRIALS && code !== trial_code(expected_code, trials))
-              fail($sformatf("trial %0d tried code %0d, expected %0d", trials + 1, code,
-                             trial_code(expected_code, trials)));
+            for (int slice = 0; slice < CHANNELS; slice++) begin
+              if (trials < TRIALS && code[5*slice+:5] !== trial_code(expected_code[5*slice+:5], trials))
+                fail($sformatf("trial %0d tried code %0d on slice %0d, expected %0d", trials + 1, code[5*slice+:5],
+                               slice, trial_code(expected_code[5*slice+:5], trials)));
+            end
             trials++;
             held_code = code;
             code_slipped = 1'b0;
@@ -203,6 +238,14 @@ module channel_control_tb;
     endcase
   endtask
 
+  task automatic expect_pedestals(input string moment, input logic [5*CHANNELS-1:0] codes);
+    for (int slice = 0; slice < CHANNELS; slice++) begin
+      if (vp_mv[slice] != pedestal_mv(codes[5*slice+:5]))
+        fail($sformatf("vp of slice %0d holds %0.2f mV %s, expected %0.2f mV for code %0d", slice, vp_mv[slice],
+                       moment, pedestal_mv(codes[5*slice+:5]), codes[5*slice+:5]));
+    end
+  endtask
+
   // one sample a cycle, in the middle of the low phase
   always @(negedge clk) begin
     if (rst_n === 1'b1) begin
@@ -231,12 +274,8 @@ module channel_control_tb;
         end
 
         // the pedestal held on Cp is the code's
-        if (level == INTEGRATE && channel.vp_mv != channel.pedestal_mv(code))
-          fail($sformatf("vp holds %0.2f mV in integration, expected %0.2f mV for code %0d", channel.vp_mv,
-                         channel.pedestal_mv(code), code));
-        if (level == STROBE && channel.vp_mv != channel.pedestal_mv(held_code))
-          fail($sformatf("vp holds %0.2f mV at the strobe, expected %0.2f mV for code %0d", channel.vp_mv,
-                         channel.pedestal_mv(held_code), held_code));
+        if (level == INTEGRATE) expect_pedestals("in integration", code);
+        if (level == STROBE) expect_pedestals("at the strobe", held_code);
 
         preceding = current;
         current = level;
@@ -245,7 +284,7 @@ module channel_control_tb;
 
       // trial code from the trial gap to the strobe
       if ((level == TRIAL_GAP || level == EVALUATE || level == STROBE) && code !== held_code && !code_slipped) begin
-        fail($sformatf("code moved from %0d to %0d during a trial", held_code, code));
+        fail($sformatf("code moved from %s to %s during a trial", codes_text(held_code), codes_text(code)));
         code_slipped = 1'b1;
       end
 
@@ -255,7 +294,7 @@ module channel_control_tb;
           done_seen = 1'b1;
           frozen_code = code;
         end else if (code !== frozen_code) begin
-          fail($sformatf("code moved from %0d to %0d after the trim", frozen_code, code));
+          fail($sformatf("code moved from %s to %s after the trim", codes_text(frozen_code), codes_text(code)));
           frozen_code = code;
         end
       end else if (trim_done !== 1'b0) begin
@@ -267,9 +306,9 @@ module channel_control_tb;
 
   // park levels while rst_n is low, clock running or not: S1 and S2 on, S3 off and Sp tracking
   task automatic expect_park(input string moment);
-    if ({az, hold, rst, track, cmp_clk} !== 5'b00110 || code !== 5'd0 || trim_done !== 1'b0)
-      fail($sformatf("az hold rst track cmp_clk %b, code %0d and trim_done %b %s, expected 00110, 0 and 0",
-                     {az, hold, rst, track, cmp_clk}, code, trim_done, moment));
+    if ({az, hold, rst, track, cmp_clk} !== 5'b00110 || code !== '0 || trim_done !== 1'b0)
+      fail($sformatf("az hold rst track cmp_clk %b, code %s and trim_done %b %s, expected 00110, 0 and 0",
+                     {az, hold, rst, track, cmp_clk}, codes_text(code), trim_done, moment));
   endtask
 
   always @(negedge rst_n) begin
@@ -319,12 +358,45 @@ module channel_control_tb;
     end
   end
 
+  // trim cases: slice 0 takes them in order and slice k the list rotated by k times a CHANNELS-th of its length, so
+  // every slice meets every case at each clock
+  real case_offset_mv[$];
+  logic [4:0] case_code[$];
+  int case_index;
+  int sweep_cases;
+
+  task automatic add_case(input real case_mv, input logic [4:0] code_wanted);
+    case_offset_mv.push_back(case_mv);
+    case_code.push_back(code_wanted);
+  endtask
+
+  function automatic int slice_case(input int slice);
+    return (case_index + slice * case_offset_mv.size() / CHANNELS) % case_offset_mv.size();
+  endfunction
+
+  function automatic string offsets_text();
+    string text;
+    text = $sformatf("%0.3f", case_offset_mv[slice_case(0)]);
+    for (int slice = 1; slice < CHANNELS; slice++)
+      text = $sformatf("%s, %0.3f", text, case_offset_mv[slice_case(slice)]);
+    return {text, " mV"};
+  endfunction
+
+  task automatic set_offsets();
+    for (int slice = 0; slice < CHANNELS; slice++) begin
+      offset_mv[slice] = case_offset_mv[slice_case(slice)];
+      expected_code[5*slice+:5] = case_code[slice_case(slice)];
+      for (int other = 0; other < slice; other++)
+        if (offset_mv[other] == offset_mv[slice]) fail($sformatf("slices %0d and %0d share an offset", other, slice));
+    end
+    ->offsets_set;
+  endtask
+
   // stimulus
-  task automatic start_trim(input real offset_mv, input logic [4:0] code_wanted);
+  task automatic start_trim();
     @(negedge clk);
     #(period_ns / 4.0) rst_n = 1'b0;
-    channel.offset_mv = offset_mv;
-    expected_code = code_wanted;
+    set_offsets();
     repeat (3) @(negedge clk);
     #(period_ns / 4.0) rst_n = 1'b1;
   endtask
@@ -338,18 +410,23 @@ module channel_control_tb;
     end
     if (trim_done !== 1'b1) begin
       fail($sformatf("trim not finished after %0d cycles", TRIM_LIMIT_CYCLES));
-    end else if (code !== expected_code) begin
-      fail($sformatf("final code %0d for %0.3f mV of offset, expected %0d", code, channel.offset_mv, expected_code));
+    end else begin
+      for (int slice = 0; slice < CHANNELS; slice++) begin
+        if (code[5*slice+:5] !== expected_code[5*slice+:5])
+          fail($sformatf("final code %0d on slice %0d for %0.3f mV of offset, expected %0d", code[5*slice+:5], slice,
+                         offset_mv[slice], expected_code[5*slice+:5]));
+      end
     end
 
     // nothing may start without a frame request
     repeat (20) @(posedge clk);
     trims++;
+    case_index++;
   endtask
 
-  task automatic trim(input real offset_mv, input logic [4:0] code_wanted);
-    scenario = $sformatf("trim of %0.3f mV", offset_mv);
-    start_trim(offset_mv, code_wanted);
+  task automatic trim();
+    scenario = $sformatf("trim of %s", offsets_text());
+    start_trim();
     finish_trim();
   endtask
 
@@ -407,10 +484,10 @@ module channel_control_tb;
   endtask
 
   // a frame requested during the settling, the priming passes and a trial is ignored
-  task automatic frames_during_trim(input real offset_mv, input logic [4:0] code_wanted);
+  task automatic frames_during_trim();
     int waited;
-    scenario = $sformatf("frames requested during the trim of %0.3f mV", offset_mv);
-    start_trim(offset_mv, code_wanted);
+    scenario = $sformatf("frames requested during the trim of %s", offsets_text());
+    start_trim();
 
     repeat (100) @(posedge clk);
     request_frame();
@@ -433,10 +510,10 @@ module channel_control_tb;
   endtask
 
   // a frame that rises in the last strobe passes the synchroniser after the trim is done, and is served
-  task automatic frame_at_trim_end(input real offset_mv, input logic [4:0] code_wanted);
+  task automatic frame_at_trim_end();
     int waited, served;
-    scenario = $sformatf("a frame requested in the last strobe of the trim of %0.3f mV", offset_mv);
-    start_trim(offset_mv, code_wanted);
+    scenario = $sformatf("a frame requested in the last strobe of the trim of %s", offsets_text());
+    start_trim();
 
     waited = 0;
     while (!(trials == TRIALS && classify() == STROBE) && waited < TRIM_LIMIT_CYCLES) begin
@@ -458,77 +535,95 @@ module channel_control_tb;
   endtask
 
   // resets in a priming pass and in a trial, each followed by a whole trim
-  task automatic resets_during_trim(input real offset_mv, input logic [4:0] code_wanted);
+  task automatic resets_during_trim();
     int waited;
-    scenario = $sformatf("resets during the trim of %0.3f mV", offset_mv);
-    start_trim(offset_mv, code_wanted);
+    scenario = $sformatf("resets during the trim of %s", offsets_text());
+    start_trim();
 
     waited = 0;
     while (primes < 3 && waited < TRIM_LIMIT_CYCLES) begin
       @(posedge clk);
       waited++;
     end
-    start_trim(offset_mv, code_wanted);
+    start_trim();
 
     waited = 0;
     while (!(trials == 3 && classify() == EVALUATE) && waited < TRIM_LIMIT_CYCLES) begin
       @(posedge clk);
       waited++;
     end
-    start_trim(offset_mv, code_wanted);
+    start_trim();
     finish_trim();
   endtask
 
   // a reset while the clock is stopped in an integration, then a whole trim
-  task automatic reset_while_stopped(input real offset_mv, input logic [4:0] code_wanted);
-    scenario = $sformatf("a reset with the clock stopped, then the trim of %0.3f mV", offset_mv);
+  task automatic reset_while_stopped();
+    scenario = $sformatf("a reset with the clock stopped, then the trim of %s", offsets_text());
     request_frame();
     wait_for_integration();
     @(negedge clk);
     clock_run = 1'b0;
     #(10.0 * period_ns) rst_n = 1'b0;
-    channel.offset_mv = offset_mv;
-    expected_code = code_wanted;
+    set_offsets();
     #(10.0 * period_ns) rst_n = 1'b1;
     #(10.0 * period_ns) clock_run = 1'b1;
     finish_trim();
   endtask
 
+  task automatic list_cases();
+    real level_mv;
+
+    // the middle of each code's step and both of its edges, then offsets beyond the span
+    for (int level = 0; level < 32; level++) begin
+      level_mv = -pedestal_mv(level[4:0]);
+      add_case(level_mv - 0.1, level[4:0]);
+      add_case(level_mv - 0.005, level[4:0]);
+      add_case(level_mv - 0.195, level[4:0]);
+    end
+    add_case(3.3, 5'd0);
+    add_case(10.0, 5'd0);
+    add_case(-3.3, 5'd31);
+    add_case(-10.0, 5'd31);
+    sweep_cases = case_offset_mv.size();
+
+    // in the order of run_clock's last five trims
+    add_case(-1.2, 5'd21);
+    add_case(0.9, 5'd11);
+    add_case(0.45, 5'd13);
+    add_case(-0.35, 5'd17);
+    add_case(2.05, 5'd5);
+  endtask
+
   task automatic run_clock(input real clock_period_ns);
-    real offset_mv;
     clock_run = 1'b0;
     #(2.0 * period_ns);
     period_ns = clock_period_ns;
     clock_run = 1'b1;
 
-    // the middle of each code's step and both of its edges, then offsets beyond the span
-    for (int level = 0; level < 32; level++) begin
-      offset_mv = -channel.pedestal_mv(level[4:0]);
-      trim(offset_mv - 0.1, level[4:0]);
-      trim(offset_mv - 0.005, level[4:0]);
-      trim(offset_mv - 0.195, level[4:0]);
-    end
-    trim(3.3, 5'd0);
-    trim(10.0, 5'd0);
-    trim(-3.3, 5'd31);
-    trim(-10.0, 5'd31);
+    case_index = 0;
+    repeat (sweep_cases) trim();
 
-    frames_during_trim(-1.2, 5'd21);
+    frames_during_trim();
     run_frames();
-    frame_at_trim_end(0.9, 5'd11);
-    trim(0.45, 5'd13);
+    frame_at_trim_end();
+    trim();
     run_frames();
-    resets_during_trim(-0.35, 5'd17);
-    reset_while_stopped(2.05, 5'd5);
+    resets_during_trim();
+    reset_while_stopped();
+    if (case_index != case_offset_mv.size())
+      fail($sformatf("ran %0d of the %0d trim cases", case_index, case_offset_mv.size()));
   endtask
 
   initial begin
+    string slices_text;
+    slices_text = CHANNELS == 1 ? "slice" : "slices";
+    list_cases();
     #1 rst_n = 1'b0;
     run_clock(SLOW_PERIOD_NS);
     run_clock(FAST_PERIOD_NS);
 
-    $display("ran %0d trims and %0d frames at clock periods of %0.1f and %0.1f ns", trims, frames_run,
-             SLOW_PERIOD_NS, FAST_PERIOD_NS);
+    $display("ran %0d trims and %0d frames at clock periods of %0.1f and %0.1f ns on %0d %s", trims, frames_run,
+             SLOW_PERIOD_NS, FAST_PERIOD_NS, CHANNELS, slices_text);
     $display("failures = %0d", failures);
     $finish(0);
   end

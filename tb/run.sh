@@ -2,14 +2,21 @@
 set -eu
 cd "$(dirname "$0")/.."
 
-out=build/tb
-rtl="rtl/channel_pkg.sv rtl/frame_sequencer.sv rtl/trim_search.sv rtl/channel_control.sv"
+channels=${1:-1}
+case $channels in
+    '' | *[!0-9]* | 0*) echo "the channel count must be a whole number from 1, not '$channels'" >&2; exit 1 ;;
+esac
+
+out=build/tb/channels_$channels
+rtl=$(sed 's|^|rtl/|' rtl/sources.txt)
 mkdir -p "$out"
 rm -f "$out"/*.vvp "$out"/*.log
 
 # both benches are compiled from rtl/ here, never from build/rtl, so a patched source is what runs
-iverilog -g2012 -s channel_control_tb -o "$out/bench.vvp" $rtl tb/channel_model.sv tb/channel_control_tb.sv
-iverilog -g2012 -s channel_control_reset_tb -o "$out/reset.vvp" $rtl tb/channel_model.sv tb/channel_control_reset_tb.sv
+iverilog -g2012 -s channel_control_tb -P channel_control_tb.CHANNELS="$channels" -o "$out/bench.vvp" $rtl \
+    tb/channel_model.sv tb/channel_control_tb.sv
+iverilog -g2012 -s channel_control_reset_tb -P channel_control_reset_tb.CHANNELS="$channels" -o "$out/reset.vvp" $rtl \
+    tb/channel_model.sv tb/channel_control_reset_tb.sv
 
 run() {
     if ! vvp -n "$out/$1.vvp" > "$out/$1.log" 2>&1; then

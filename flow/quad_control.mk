@@ -1,0 +1,3 @@
+include $(dir $(lastword $(MAKEFILE_LIST)))config.mk
+
+export DESIGN_NAME = quad_control
