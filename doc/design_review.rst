@@ -250,3 +250,97 @@ checked against the built circuit and its runs.
      - Degrades margin
      - None needed. The noise bench runs with the buffer in place and gives 227 uV at ff_hot.
      - ``noise`` at every corner (term ``term_bias_uv``)
+
+Review of the four channels on one bias
+---------------------------------------
+
+The plan gained a quad of four slices on one bias. A reviewer who had no part in it read the specification and
+the whole plan and worked cases through the change, with the channel's measured currents as its figures. The
+findings below were fixed in the plan before the quad was built. Rows of the quad are those of
+``signoff/quad.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A bias with four ``ib`` and four ``idac`` outputs hands out 8 uA. Spare outputs that run into dummy loads
+       in the single channel would take it from 37.0 to about 42 uA against 40 uA.
+     - Fails a row
+     - The spare outputs of the channel's bias sit on their own source rail and carry no current.
+     - ``channel`` (row ``supply_current``); planted fault ``spare_outputs_to_vss``, which ties them all to
+       ``vss`` (41.6 uA at tt); ``tests/test_references.py``
+   * - R27
+     - A quad bench of one frame cannot see a neighbour's rail, because the rail's kick arrives in the next
+       window. At the corners the slices are identical, so only the systematic part of a kick shows.
+     - Cannot be run as planned
+     - The quad bench runs a second frame and reads the quiet slices again. A quad offset bench runs under
+       mismatch samples with each slice's own draws and slice 3 at its rail.
+     - ``quad`` (rows ``crosstalk_offset`` and ``crosstalk_held``); ``offset`` of the quad under 10 samples
+       (row ``vref_held_sample``)
+   * - R28
+     - One class-A ``vref`` buffer for four slices keeps 0.3 uA of pull-up with four ladders, rises to about
+       7 to 9 kOhm, takes about 450 us to start, and moves by 0.06 to 0.12 mV in a trial.
+     - Fails rows
+     - Each slice buffers the shared ``vref_raw`` into its own ``vref``.
+     - ``vref`` of the channel (rows ``vref_impedance`` and ``vref_phase_margin``); ``startup`` of the quad
+       (row ``vref_startup`` on every slice); ``quad`` (rows ``vref_at_trim`` and ``vref_at_trial`` on every
+       slice)
+
+Review of the quad as built
+---------------------------
+
+The build plan of the quad (the cells and their ports, how the currents are handed out, the logic, the benches
+and their rows) was read by another reviewer who had no part in it, while the quad was being built. Its cases
+were worked on the specification, the plan and draft netlists of the quad, with runs of its own on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - Each Newton iteration of the quad costs about 8 times one of the channel, for 3.6 times the transistors,
+       and the trim's 81,750 iterations make the quad bench about 18 minutes at tt with the default solver. The
+       quad configuration then cannot end within the 30 minutes of the continuous integration.
+     - Cannot be run as planned
+     - The quad benches run with KLU. Planted faults of the quad stay off the quad bench.
+     - ``quad`` at tt with both solvers (16.3 and 9.4 minutes, offsets the same within 0.02 uV); the clean-clone
+       run in the README
+   * - R30
+     - The window after slice 3's rail leaves slice 3 with -3.3 mV (tt) and -4.4 mV (ss_cold) of offset after
+       auto-zero without mismatch, because four auto-zero cycles cannot bring ``h`` back from the supply. A row
+       that pools it with the quiet slices fails.
+     - Fails a row as planned
+     - The quad offset bench prints the quiet slices' offset as ``offset_az_mv`` and slice 3's as
+       ``offset_railed_mv``, which belongs to the recovery from an over-range frame.
+     - ``offset`` of the quad; the over-range recovery in ``signoff/pending``
+   * - R31
+     - ``ib`` sinks copied from the beta multiplier's weak-inversion nfet diode run 4.4 % high at tt and 5.9 %
+       at ff_hot, with their drains 0.5 V above the diode's, and leave the channel at 39.7 uA against 40 uA.
+     - Degrades margin
+     - The sinks copy a strong-inversion diode fed by one unit of ``pgate``, within 0.5 % at the three corners
+       (note "Reference sinks of the shared bias").
+     - ``channel`` (row ``supply_current``, 38.6 uA at tt); ``startup`` of the quad, which reads every slice's
+       currents
+   * - R32
+     - The plan puts the drains of the channel's spare outputs on ``vdd``. The ``ib`` outputs are nfet sinks,
+       so each would draw its full 1 uA and the channel would read 41.6 uA.
+     - Fails a row as written in the plan
+     - Spare ``ib`` sinks sit on ``vss`` and spare ``idac`` sources on ``vdd``.
+     - ``tests/test_references.py``; planted fault ``spare_outputs_to_vss``
+   * - R33
+     - Slice 1's step of 150 pA after the gain window integrates 0.31 pC, about 0.3 V, and 250 pA still gives
+       only 0.44 V at ss_cold, so the second frame never follows a full-scale ramp as R9 asks.
+     - Cannot be run as planned
+     - Slice 1 ramps on 300 pA, and the bench prints its swing before the second frame.
+     - ``quad`` (row ``ramped_swing``, at least 0.5 V at every corner)
