@@ -39,8 +39,17 @@ logic: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into a log of its own, so that the quad's long bench overlaps the
+# channel's runs; the logs are printed whole, one after the other
 test: all pytest
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+		[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # outside CI: each block's shortest bench and the channel bench at the supply and temperature crossings
