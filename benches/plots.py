@@ -126,7 +126,7 @@ def plot_loops(loops, vref_loops, ladder_loops, path):
     magnitude.axhline(0, color="grey", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_ylim(-60, 140)
-    magnitude.set_title(f"loop gain of the OTA's three loops, the vref buffer and the ladder current's two ({CORNER})")
+    magnitude.set_title(f"loop gain of the OTA's three loops, the vref buffer and the ladder loops ({CORNER})")
     magnitude.legend(loc="upper right", fontsize="small")
     magnitude.grid(alpha=0.3)
     phase.axhline(-180, color="grey", linewidth=0.6, linestyle=":")
