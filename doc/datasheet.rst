@@ -496,8 +496,8 @@ Stability
 ^^^^^^^^^
 
 Three loops close around the OTA output, in auto-zero, in reset and in integration. Each is broken at the OTA
-output by double injection, with the loads of the next stage in place. The bias block holds three more: the
-``vref`` buffer and the two amplifiers that set the halves of the ladder current. Each of these is broken by a
+output by double injection, with the loads of the next stage in place. Three more are the slice's ``vref``
+buffer and, in the bias, the two amplifiers that set the halves of the ladder current. Each of these is broken by a
 voltage source across a 480 Ohm tap resistor at its amplifier's feedback gate. The two ladder loops cross unity
 between 54 and 243 kHz. Above about 500 kHz the large feedback gates load that source, so their curves are drawn
 only up to there.

@@ -11,6 +11,11 @@ reference and of the ladder is frozen and the double sampling removes it. A buff
 that the switches push into it does not move it while `vp` is held. The OTA and the switches, with their
 capacitors, are drawn, and every channel bench simulates them from their extracted netlists.
 
+The quad serves the four junctions of one detector: four slices, each a channel less the shared bias, on one
+`bias`. The bias makes `vref_raw` once and hands each slice its own 1 uA `ib` and its ladder current `idac` as
+currents, and each slice buffers `vref_raw` into a `vref` of its own. One sequencer drives the four slices' phases,
+and the four trim searches step together, each on its own comparator.
+
 ```
              +----------------- Cf 1 pF ------------------+
              +---- S2 ----+---- S1 ----+                   |
@@ -20,7 +25,8 @@ capacitors, are drawn, and every channel bench simulates them from their extract
  trim_dac (5 bit)      (Cp 4 pF)            |
              out -- Saux -- h (Ch 6 pF) ---(-aux)
             vref -- Sr --- vr (Cr 6 pF) ---(+aux)  +--> comparator (out against h) --> q --> trim logic
- bias: beta multiplier with start-up, vref with its filter and buffer, 1 uA references
+ bias: beta multiplier with start-up, vref_raw with its filter, ib and idac for each slice
+ vref_buffer (in the slice): vref_raw onto vref, the slice's currents mirrored from ib
 ```
 
 | Cell | Function |
@@ -29,15 +35,18 @@ capacitors, are drawn, and every channel bench simulates them from their extract
 | `switches` | T-switch S1, S2 and S3 in an isolated p-well tied to the middle node; Saux and Sr on `az`; Sp on `track` in an isolated p-well tied to `tap`; Cf, Ch (6 pF), Cr (6 pF) and Cp (4 pF); gate drivers, with break-before-make for S1 and S3 |
 | `core` | `ota` and `switches` with the wires between them and the junctions of the switches' wells |
 | `follower` | nfet_01v8_lvt source follower in an isolated p-well, bulk tied to source |
-| `bias` | self-biased beta multiplier with start-up, `vref` with its filter and a unity-gain buffer, 1 uA references, and the ladder current from the beta multiplier's resistor drop and a PNP's base-emitter voltage over generic poly |
+| `bias` | self-biased beta multiplier with start-up, `vref_raw` with its filter, four 1 uA `ib` sinks from a strong-inversion diode, and four ladder currents `idac` from the beta multiplier's resistor drop and a PNP's base-emitter voltage over generic poly |
+| `vref_buffer` | the slice's unity-gain `vref` buffer, its mirror from `ib` to the OTA, the follower and the buffer, and a replica for the buffer's cascode gate |
 | `trim_dac` | 64-segment poly ladder centred on `vref`, tree multiplexer on the odd taps, centre tap while `az` is high |
 | `comparator` | StrongARM latch with an SR latch |
-| `channel` | the analog top level |
-| `rtl/channel_control` | frame sequencer and trim search, SystemVerilog |
+| `slice` | `vref_buffer`, `core`, `trim_dac`, `comparator` and `follower`: a channel less the shared bias |
+| `channel` | one `bias` and one `slice`, the analog top level of one channel |
+| `quad` | one `bias` and four `slice` cells, with estimates of the rails and reference wires between them |
+| `rtl/channel_control` | frame sequencer and a trim search for each of `CHANNELS` slices, SystemVerilog; `quad_control` is its four-slice top |
 | `layout/core.py` | gdstk script that draws `ota`, `switches` and the top cell `core` into `build/layout` |
 | `model/channel.py` | the channel over one frame as its equations, with parameters from block simulations |
-| `tb/` | self-checking testbench of `channel_control` around a behavioural channel, and the reset test |
-| `flow/` | the stock OpenROAD flow for `channel_control` on sky130hd, timed at its slow and fast corners |
+| `tb/` | self-checking testbench of `channel_control` around one or four behavioural channels, and the reset test |
+| `flow/` | the stock OpenROAD flow for `channel_control` and `quad_control` on sky130hd, timed at its slow and fast corners |
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the operation and timing, and every figure with its corner and
 its source (model, schematic or extracted).
