@@ -39,12 +39,15 @@ logic: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into a log of its own, so that the quad's long bench overlaps the
-# channel's runs; the logs are printed whole, one after the other
+# the quad runs beside the other configurations on three eighths of the cores, because its trim bench is the
+# longest single run; the cores are shared out rather than oversubscribed, which slows every run on this machine
 test: all pytest
-	@mkdir -p build; for config in $(CONFIGS); do \
+	@mkdir -p build; cores=$$(nproc); quad=$$((cores * 3 / 8)); [ $$quad -ge 1 ] || quad=1; \
+	rest=$$((cores - quad)); [ $$rest -ge 1 ] || rest=1; \
+	(signoff run -j $$quad signoff/quad.toml > build/quad.signoff.log 2>&1; echo $$? > build/quad.signoff.status) & \
+	for config in $(filter-out signoff/quad.toml,$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
-		(signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
+		signoff run -j $$rest $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status; \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
