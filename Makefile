@@ -39,15 +39,14 @@ logic: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the quad runs beside the other configurations on three eighths of the cores, because its trim bench is the
-# longest single run; the cores are shared out rather than oversubscribed, which slows every run on this machine
+# the configurations run side by side, each on every core; the others yield to the quad, whose trim bench is the
+# longest single run, so that it ends near the rest
 test: all pytest
-	@mkdir -p build; cores=$$(nproc); quad=$$((cores * 3 / 8)); [ $$quad -ge 1 ] || quad=1; \
-	rest=$$((cores - quad)); [ $$rest -ge 1 ] || rest=1; \
-	(signoff run -j $$quad signoff/quad.toml > build/quad.signoff.log 2>&1; echo $$? > build/quad.signoff.status) & \
-	for config in $(filter-out signoff/quad.toml,$(CONFIGS)); do \
-		name=$$(basename $$config .toml); \
-		signoff run -j $$rest $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status; \
+	@mkdir -p build; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); priority=10; [ $$name = quad ] && priority=0; \
+		(nice -n $$priority signoff run $$config > build/$$name.signoff.log 2>&1; \
+			echo $$? > build/$$name.signoff.status) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
@@ -76,6 +75,7 @@ FLOW_GDS := build/flow/results/sky130hd/channel_control/base/6_final.gds
 
 flow: deps
 	sh flow/run.sh
+	sh flow/run.sh quad_control
 
 $(FLOW_GDS): $(RTL) rtl/sources.txt flow/config.mk flow/channel_control.sdc flow/run.sh flow/timing.tcl
 	sh flow/run.sh

@@ -23,6 +23,8 @@ vcopy_level copy_level 0 0.7
 .save v(xdut.xslice.integ) v(xdut.xslice.h) v(az) v(hold) v(q)
 
 .control
+* klu, which took three quarters of the default solver's time on the trim bench at tt, with the same figures
+option klu
 tran 20n 32.8m 0 5u
 
 * second frame, from the end of its reset

@@ -15,6 +15,8 @@ iphoto pd 0 pwl(0 0 615u 0 616u 300p 10.515m 300p 10.516m 2p)
 .save v(pd) v(xdut.xslice.vref) v(xdut.xslice.h) v(xdut.xslice.integ) v(rst)
 
 .control
+* klu, which took three quarters of the default solver's time on the trim bench at tt, with the same figures
+option klu
 tran 20n 14.8m 0 5u
 
 * each window's reset ends at the second fall of rst after its frame request

@@ -7,6 +7,8 @@ vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0)
 .save v(out) v(pd) v(xdut.xslice.vref) v(rst) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
+* klu, which took three quarters of the default solver's time on the trim bench at tt, with the same figures
+option klu
 tran 20n 1.7m 0 5u
 
 meas tran reset_end when v(rst)=0.9 fall=last

@@ -11,3 +11,6 @@ priming passes while the buffer settles, a frame window at 300 us and the measur
 (``benches/window_phases.spice``, shared with the quad's offset bench). A sample takes 10 s. At tt without
 mismatch the figures agree with the logic-driven bench: 0.0341 against 0.0346 mV of offset, 0.085 against
 0.078 mV of ``h - vref`` and 0.0024 against 0.0009 mV for the held ``vref``.
+
+The swing bench ran the same logic-driven start for its 100 pA ramp and now takes the same bench phases, with its
+ramp from 405 us. A run takes 31 s at tt instead of about 3 minutes, and the span is 0.87 V either way.
