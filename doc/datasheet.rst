@@ -11,9 +11,15 @@ reference ``vr`` are sampled onto capacitors before the reset and held through t
 reference and of the DAC ladder is frozen and the double sampling of the next stage removes it. An NMOS source
 follower with its bulk tied to its source buffers the integrator output.
 
-The OTA and the switches with their capacitors form the drawn core. The bias, the DAC, the comparator and the
-follower are transistor-level schematics with estimated wire loads. The trim logic is synthesisable
-SystemVerilog.
+The quad, ``quad``, reads the four junctions of one detector with four slices on one bias. A slice is the
+channel less the shared bias. The bias makes the filtered reference ``vref_raw`` once and hands each slice a
+1 uA ``ib`` and the ladder current ``idac`` as currents, so the distance between the slices and the drop along the
+rails move no slice's currents, and each slice buffers ``vref_raw`` into its own ``vref``. The single channel,
+``channel``, is one bias and one slice.
+
+The OTA and the switches with their capacitors form the drawn core. The bias, the ``vref`` buffer, the DAC, the
+comparator and the follower are transistor-level schematics with estimated wire loads. The trim logic is
+synthesisable SystemVerilog.
 
 .. code-block:: text
 
@@ -25,21 +31,24 @@ SystemVerilog.
     trim_dac (5 bit)      (Cp 4 pF)            |
                 integ -- Saux -- h (Ch 6 pF) ---(-aux)
                vref -- Sr --- vr (Cr 6 pF) ---(+aux)  +--> comparator (integ against h) --> q --> trim logic
-    bias: beta multiplier with start-up, vref with its filter and buffer, 1 uA references
+    bias: beta multiplier with start-up, vref_raw with its filter, ib and idac for each slice
+    vref_buffer (in the slice): vref_raw onto vref, the slice's currents mirrored from ib
 
 Every figure in this datasheet is marked with its source: *model* (``model/channel.py`` with parameters from
 block simulations at the same corner), *schematic* (a bench whose netlist holds only schematic cells) or
 *extracted* (a bench whose netlist holds the drawn ``ota`` and ``switches`` as extracted by Magic with their
-capacitances). Unless a row names another run, the figures come from ``signoff run signoff/channel.toml`` and
-``signoff run signoff/core.toml`` in ``.ci/run`` on a clean clone of this tree. The plots are drawn by ``make
+capacitances). Unless a row names another run, the figures come from ``signoff run`` on
+``signoff/channel.toml``, ``signoff/quad.toml`` and ``signoff/core.toml`` in ``.ci/run`` on a clean clone of this
+tree. The plots are drawn by ``make
 plots`` from one run of the ``channel``, ``stability``, ``vref`` and ``noise`` benches at tt, and the routed logic
 by ``make flow-plot``.
 
 Pins
 ----
 
-The analog top level is the subcircuit ``channel`` in ``cells/channel.spice``, and the logic is the module
-``channel_control`` in ``rtl/``.
+The analog top levels are the subcircuits ``channel`` in ``cells/channel.spice`` and ``quad`` in
+``cells/quad.spice``. The logic is the module ``channel_control`` in ``rtl/`` with its parameter ``CHANNELS``
+(1 for the channel), and ``quad_control`` is its top for four slices.
 
 .. list-table:: ``channel``
    :header-rows: 1
@@ -70,6 +79,32 @@ The analog top level is the subcircuit ``channel`` in ``cells/channel.spice``, a
      - output, logic
      - comparator decision, high when the pedestal is too large
 
+.. list-table:: ``quad``
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V, shared by the bias and the four slices
+   * - ``pd0`` to ``pd3``
+     - input
+     - the four photodiode cathodes
+   * - ``out0`` to ``out3``
+     - output
+     - the four follower outputs; 10 pF load each
+   * - ``az``, ``hold``, ``rst``, ``track``, ``cmp_clk``
+     - input, logic
+     - switch phases and comparator strobe, shared by the four slices
+   * - ``d0_k`` to ``d4_k``
+     - input, logic
+     - pedestal code of slice k, ``d4_k`` the most significant bit
+   * - ``q0`` to ``q3``
+     - output, logic
+     - comparator decision of each slice
+
 .. list-table:: ``channel_control``
    :header-rows: 1
    :widths: 12 10 78
@@ -88,18 +123,18 @@ The analog top level is the subcircuit ``channel`` in ``cells/channel.spice``, a
    * - ``frame``
      - input
      - a rising edge starts a frame; synchronised inside; ignored until the trim is done
-   * - ``q``
+   * - ``q[CHANNELS-1:0]``
      - input
-     - comparator decision, read in the strobe cycle
+     - comparator decision of each slice, read in the strobe cycle
    * - ``az``, ``hold``, ``rst``, ``track``, ``cmp_clk``
      - output
      - switch phases and comparator strobe, each from a register
-   * - ``code[4:0]``
+   * - ``code[5*CHANNELS-1:0]``
      - output
-     - pedestal code to ``d4`` .. ``d0``
+     - pedestal codes, slice k's at ``code[5k+4:5k]`` to ``d4`` .. ``d0`` of that slice
    * - ``trim_done``
      - output
-     - high once the start-up search has ended
+     - high once the start-up searches have ended
 
 Operation
 ---------
@@ -190,7 +225,9 @@ five trials, most significant bit first. Each trial is an empty phase, an auto-z
 Sp takes the trial code's tap, and 24 cycles in which the OTA runs open loop with ``pd`` held at ``vref``, so its
 output leaves the auto-zero level held on ``h`` at a rate set by the sign of the residual offset plus the pedestal.
 The comparator reads the OTA output against ``h``, and the bit is kept when ``q`` is low. Code k puts the pedestal
-at (k - 15.5) x 0.2 mV at the OTA input. Frames requested before ``trim_done`` rises are ignored.
+at (k - 15.5) x 0.2 mV at the OTA input. In the quad every slice runs its own search on its own comparator in
+the same five trials, and ``trim_done`` rises after the fifth. Frames requested before ``trim_done`` rises are
+ignored, and a frame serves every slice at once.
 
 .. image:: trim-search.png
    :alt: the OTA output against h during the five trials, and the code
@@ -258,15 +295,15 @@ The corners are those of the specification:
      - ``channel``
    * - Input offset after trim, worst of 10 mismatch samples (mV)
      - -0.5 to 0.5
-     - -0.21
+     - -0.24
      -
      -
      - extracted
      - ``trim``
    * - Input offset after auto-zero, 3 sigma of 30 samples (mV)
      - 3
-     - 0.58
-     - 0.94 (1)
+     - 0.45
+     - 0.78 (1)
      -
      - extracted
      - ``offset``
@@ -279,9 +316,9 @@ The corners are those of the specification:
      - ``leakage`` (``signoff/core.toml``)
    * - Output noise, zero photocurrent, 250 ms double sampling (uV rms)
      - 300
-     - 150
-     - 137
-     - 227
+     - 156
+     - 143
+     - 232
      - extracted
      - ``noise``
    * - Phase margin, auto-zero (deg)
@@ -307,16 +344,16 @@ The corners are those of the specification:
      - ``stability``
    * - Phase margin of the ``vref`` buffer, worst load (deg)
      - 60
-     - 67.7
-     - 67.3
+     - 68.4
      - 68.3
+     - 68.8
      - schematic
      - ``vref``
    * - Output impedance of ``vref``, 1 Hz to 1 MHz (kOhm)
      - 3
-     - 1.91
-     - 2.21
-     - 1.68
+     - 1.97
+     - 2.32
+     - 1.72
      - schematic
      - ``vref``
    * - Output span after the follower (V)
@@ -328,28 +365,28 @@ The corners are those of the specification:
      - ``swing``
    * - Supply current during integration (uA)
      - 40 at tt
-     - 37.0
+     - 38.6
      -
      -
      - extracted
      - ``channel``
    * - Bias start-up after a 10 us supply ramp (us)
      - 100
-     - 18.1
-     - 16.4
-     - 15.3
+     - 12.7
+     - 18.4
+     - 10.2
      - schematic
      - ``startup``
    * - ``vref`` within 1 mV after a 10 us supply ramp (us)
      - 200
-     - 125
-     - 145
-     - 106
+     - 131
+     - 153
+     - 111
      - schematic
      - ``startup``
    * - ``vref`` when Sp opens against 1 ms later, worst of 30 samples (mV)
      - 0.1
-     - 0.0045
+     - 0.0041
      -
      -
      - extracted
@@ -386,14 +423,14 @@ The corners are those of the specification:
      -
      - 0.067
      - 0.215
-     - -2.69
+     - -2.68
      - extracted
      - ``overrange``
    * - Input offset in the second frame after it (mV)
      - -0.5 to 0.5
      - -0.159
-     - -0.133
-     - -0.247
+     - -0.134
+     - -0.246
      - extracted
      - ``overrange``
    * - Phase margin of the ladder current's two loops, worse of the two (deg)
@@ -419,8 +456,8 @@ The corners are those of the specification:
      - ``channel``
    * - Time with S1 and S3 both conducting, whole run (ns)
      - 0
-     - 1058
-     - 1383
+     - 1056
+     - 1382
      - 1111
      - extracted
      - ``channel``, missed (2)
@@ -456,18 +493,22 @@ levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus th
      - 67
      - 63
      - 74
-   * - bias and ``vref``
-     - 33
-     - 32
-     - 54
+   * - bias
+     - 52
+     - 51
+     - 67
+   * - ``vref`` buffer and the slice's mirror
+     - 15
+     - 15
+     - 19
    * - trim DAC, comparator, switches and the core's well junctions
      - under 0.2
      - under 0.1
      - under 0.2
    * - all devices in .noise
-     - 135
-     - 122
-     - 160
+     - 142
+     - 129
+     - 166
    * - kT/C of the next stage's two samples on 2 pF
      - 64
      - 61
@@ -481,9 +522,9 @@ levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus th
      - 1
      - 56
    * - total
-     - 150
-     - 137
-     - 227
+     - 156
+     - 143
+     - 232
 
 The kT/C of Cp, Cr and Ch is frozen with the held nodes and cancels in the double sampling, except where a held
 node relaxes within the frame, which the ``vp`` term counts. Photocurrent shot noise is excluded, as the
@@ -504,6 +545,127 @@ only up to there.
 
 .. image:: loop-gain.png
    :alt: loop gain and phase of the six loops
+
+Quad
+----
+
+The quad's figures come from ``signoff run signoff/quad.toml`` in the same run, on the same corners and netlists.
+A figure over the four channels is the worst of the four. The bench ``quad`` runs the supply ramp, the start-up
+and the trim of the four slices with ``quad_control`` in the loop. In its first frame all four slices integrate
+2 pA, and the gain is read from 1 to 4 ms after the reset. Slice 1 then ramps at least 0.5 V on 300 pA and slice 3
+rails on 2 nA, and the second frame reads the quiet slices 0 and 2 again. The offset row takes all four slices in
+the first frame and slices 0 to 2 in the second, which follows slice 1's full-scale ramp. The quad's ``offset``
+bench opens a window right after slice 3 has railed and its ``h`` has been taken to about 0.25 V under the supply,
+under 10 mismatch samples in which each slice has its own draws. ``vref`` is read against each slice's own
+``vss``, on which Cp, Cr and Ch hold their samples. The crosstalk, swing and ``vref`` rows are the project's own.
+
+.. list-table:: Figures of the quad
+   :header-rows: 1
+   :widths: 34 16 8 8 8 10 16
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Bench
+   * - Integration gain at 2 pA, lowest and highest of four (V/s)
+     - 1.9 to 2.1 at tt, 1.69 to 2.39
+     - 1.966, 1.966
+     - 1.748, 1.748
+     - 2.224, 2.224
+     - extracted
+     - ``quad``
+   * - Input offset after the start-up trim, worst of four (mV)
+     - 0.5 (stretch 0.2)
+     - 0.170
+     - 0.148
+     - 0.204
+     - extracted
+     - ``quad``
+   * - Supply current during integration, divided by four (uA)
+     - 40 at tt
+     - 35.2
+     -
+     -
+     - extracted
+     - ``quad``
+   * - Change of a quiet slice's offset from the first frame to the second (mV)
+     - 0.05
+     - 0.0014
+     - 0.0012
+     - 0.0002
+     - extracted
+     - ``quad``
+   * - Change of a quiet slice's held pedestal against its ``vref`` (mV)
+     - 0.05
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - extracted
+     - ``quad``
+   * - Swing of the ramping slice before the second frame (V)
+     - at least 0.5
+     - 0.60
+     - 0.54
+     - 0.68
+     - extracted
+     - ``quad``
+   * - ``vref`` at the first trim decision, worst slice (mV)
+     - 1
+     - 0.0048
+     - 0.0119
+     - 0.0013
+     - extracted
+     - ``quad``
+   * - ``vref`` movement during a trial, worst slice (mV)
+     - 0.05
+     - 0.020
+     - 0.029
+     - 0.032
+     - extracted
+     - ``quad``
+   * - ``vref`` when Sp opens against 1 ms later, after a neighbour's rail, worst slice of 10 samples (mV)
+     - 0.1
+     - 0.029
+     -
+     -
+     - extracted
+     - ``offset``
+   * - Slice currents within 5 % after a 10 us supply ramp (us)
+     - 100
+     - 12.2
+     - 17.7
+     - 9.7
+     - schematic
+     - ``startup``
+   * - Every ``vref`` within 1 mV after a 10 us supply ramp (us)
+     - 200
+     - 131
+     - 152
+     - 110
+     - schematic
+     - ``startup``
+   * - Input offset in the second frame, the slice that railed in the first (mV)
+     -
+     - 0.155
+     - 0.227
+     - -1.12
+     - extracted
+     - ``quad``
+   * - Final trim codes
+     -
+     - 15 each
+     - 15 each
+     - 15 each
+     - extracted
+     - ``quad``
+
+The offset after auto-zero of the quiet slices in the window after the rail lies from -0.23 to 0.37 mV over the
+10 samples. Slice 3's own lies from -3.7 to -3.0 mV, which is the recovery from an over-range frame in its first
+window (see Limitations). At the corners the four slices are identical, so the crosstalk rows show the systematic
+part of a neighbour's kicks and the mismatch bench the random part of the held sample.
 
 Model
 -----
@@ -533,9 +695,9 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - ff_hot
    * - Model slope against the transistor frame (%)
      - -2 to 2
-     - -0.058
-     - -0.043
-     - -0.067
+     - -0.059
+     - -0.042
+     - -0.068
    * - Gain at 2 pA over 250 ms (V/s)
      - 1.9 to 2.1 at tt, 1.69 to 2.39
      - 1.974
@@ -558,30 +720,32 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - -0.004
    * - Output noise with double sampling (uV rms)
      -
-     - 154.6
-     - 140.1
-     - 241.1
+     - 157.2
+     - 143.0
+     - 242.9
 
-The model's noise leaves out the bias and ``vref`` term of the noise bench (33 uV at tt), and its OTA and follower
-terms (120 and 71 uV at tt) read above the noise bench's (112 and 67 uV), so its total is 2 to 6 % above the
-transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref`` during evaluation,
+The model's noise leaves out the bias and ``vref`` buffer terms of the noise bench (52 and 15 uV at tt), and its
+OTA and follower terms (120 and 77 uV at tt) read above the noise bench's (112 and 67 uV), so its total lies from
+0.2 % below to 5 % above the transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref`` during evaluation,
 and is not compared with the transistors. The planted fault ``follower_bulk_to_vss`` ties the follower's bulk to
 ``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the fault runs of
 ``signoff run signoff/channel.toml``, outside the rows ``model_gain_typical`` and ``model_gain``.
 
 The records too long for the transistors come from the model at tt (``make records``, page ``doc/records.rst``).
-From 0.2 to 2 pA the output stays within ±0.061 mV of a straight line over the full frame, and from 5 pA up the
+From 0.2 to 2 pA the output stays within ±0.062 mV of a straight line over the full frame, and from 5 pA up the
 ramp leaves its span (at 0.88 V, 178 ms into the frame at 5 pA). The input offset moves by -0.026 mV over a frame
-at 2 pA, and 20,000 seeded frames give 156.2 uV rms against the model's 154.6 uV.
+at 2 pA, and 20,000 seeded frames give 158.7 uV rms against the model's 157.2 uV.
 
 
 Trim logic
 ----------
 
-``channel_control`` holds a two-stage synchroniser on ``frame``, the frame sequencer and the trim search. The
-switch phases and the comparator strobe come from registers, so no decoding glitch reaches a gate driver. The
-code and ``trim_done`` are decoded from the search's registers and change only at a decision, when Sp starts to
-track for the next trial. The testbench in ``tb/`` places the logic around a behavioural channel whose comparator
+``channel_control`` holds a two-stage synchroniser on ``frame``, the frame sequencer and the trim search, which
+keeps one result for each of its ``CHANNELS`` slices and sets or clears each slice's bit from that slice's ``q`` at
+the same strobe. The switch phases and the comparator strobe come from registers, so no decoding glitch reaches a
+gate driver. The codes and ``trim_done`` are decoded from the search's registers and change only at a decision,
+when Sp starts to track for the next trial. The testbench in ``tb/`` places the logic around a behavioural channel
+for each slice, one or four, whose comparator
 decides, at the rise of ``cmp_clk``, on the sign of a set input offset plus the pedestal that Cp held when
 ``track`` fell. It trims 105 offsets at each of the slowest and the fastest allowed clock (0.95 and 1.05 MHz): the
 middle and both edges of every code's step, offsets beyond the DAC's span, which give codes 0 and 31, and trims
@@ -591,10 +755,13 @@ falls, frame requests during the settling, the priming passes and a trial are ig
 is served once the trim is done, and eight frames follow the trim with the clock stopped low and high during
 integration. S1 and S3 both follow ``rst``, so the logic keeps them apart as long as ``rst`` is known and moves
 only on a rising clock edge, which the testbench checks. Their break-before-make is in the drivers of ``switches``
-(row ``switch_overlap``). The reset test counts output bits that are unknown at any clock edge from the first fall
-of ``rst_n``, which comes before the first clock edge.
+(row ``switch_overlap``). With four slices, slice k takes the list of offsets rotated by k times a quarter of its
+length, so the four searches of a trim always meet different offsets, and each slice's trial and final codes are
+checked on their own. The reset test counts output bits that are unknown at any clock edge from the first fall of
+``rst_n``, which comes before the first clock edge.
 
-``channel_control`` is placed and routed by the stock OpenROAD flow on sky130hd (``flow/run.sh``), from the
+``channel_control`` and ``quad_control`` are placed and routed by the stock OpenROAD flow on sky130hd
+(``flow/run.sh``, with the top's name as its argument), from the
 SystemVerilog through Yosys's slang front end. The routed design is extracted again and timed at ss_100C_1v60 with
 maximum RC and at ff_n40C_1v95 with minimum RC, with a derate of 5 % on cells and nets and the clock at 952 ns,
 the fastest period allowed. ``q`` arrives half a cycle after the clock edge, every output settles within a fifth
@@ -608,39 +775,44 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - Limit
      - Value
      - Run
-   * - Failed checks of the logic bench, 210 trims and 18 frames
+   * - Failed checks of the logic bench, 210 trims and 18 frames, one and four slices
      - 0
+     - 0, 0
+     - ``sh tb/run.sh`` and ``sh tb/run.sh 4`` (bench ``logic``)
+   * - Output bits unknown after reset, one and four slices
      - 0
-     - ``sh tb/run.sh`` (bench ``logic``)
-   * - Output bits unknown after reset
-     - 0
-     - 0
-     - ``sh tb/run.sh`` (bench ``logic``)
+     - 0, 0
+     - ``sh tb/run.sh`` and ``sh tb/run.sh 4`` (bench ``logic``)
    * - Trial evaluation at 1.05 MHz (us)
      - at least 22
      - 22.86
      - 24 cycles, checked by the logic bench
-   * - Worst setup slack, both corners (ns)
+   * - Worst setup slack, both corners, ``channel_control`` and ``quad_control`` (ns)
      - at least 0
-     - 8.517
-     - ``sh flow/run.sh`` (bench ``flow``)
+     - 8.517, 8.502
+     - ``sh flow/run.sh`` and ``sh flow/run.sh quad_control`` (bench ``flow``)
    * - Worst hold slack, both corners (ns)
      - at least 0
-     - 0.168
-     - ``sh flow/run.sh`` (bench ``flow``)
+     - 0.168, 0.150
+     - the same
    * - Detailed-route violations
      - 0
-     - 0
-     - ``sh flow/run.sh`` (bench ``flow``)
-   * - Cells, cell area and die area
+     - 0, 0
+     - the same
+   * - Cells, cell area and die area, ``channel_control``
      -
      - 203 cells, 2,459 um2 in a 5,800 um2 die
      - ``sh flow/run.sh``
+   * - Cells, cell area and die area, ``quad_control``
+     -
+     - 287 cells, 3,343 um2 in a 7,240 um2 die
+     - ``sh flow/run.sh quad_control``
 
 The worst setup slack is that of the 10 ns bound on ``rst_n``. The clocked paths have about 187 ns of slack at
 the slow corner, as ``build/flow/timing.log`` of the same run reports. The planted fault ``short_evaluate``
 shortens a trial's evaluate phase to 23 cycles (21.9 us at 1.05 MHz), and the logic bench counts 1581 failures on
-it.
+it. The planted fault ``shared_decision`` makes every slice's search read slice 0's decision, and the four-slice
+bench counts 2902 failures on it.
 
 .. image:: flow-layout.png
    :alt: the routed trim logic
@@ -665,7 +837,7 @@ Limitations
 
 The break-before-make drivers of S1 and S3 cannot switch while the supply ramps below about 0.6 V, and ``g1``
 and ``g3`` then both follow about half the supply, above the level of ``vref`` + 0.2 V at which the project's own
-row counts a switch as conducting while ``vref`` is still at ground. The row ``switch_overlap`` reads 1058, 1383
+row counts a switch as conducting while ``vref`` is still at ground. The row ``switch_overlap`` reads 1056, 1382
 and 1111 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
@@ -673,15 +845,19 @@ A frame whose photocurrent drives the integrator to the supply gives no reading,
 that follow it. With ``out`` at the supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at
 ff_hot, and four auto-zero cycles cannot bring it back. The next frame then starts with an input offset of up to
 -2.7 mV at ff_hot, and the frame after it meets the offset row again at the three corners (bench ``overrange``). At
-the crossing of ff, 1.98 V and 70 C with high passives the two frames read -7.9 mV and -0.59 mV (``make
-crossings``), so there the channel needs a third frame to recover.
+the crossing of ff, 1.98 V and 70 C with high passives the two frames read -7.8 mV and -0.58 mV (``make
+crossings``), so there the channel needs a third frame to recover. In the quad a slice that railed for 2 ms reads
+-1.12 mV in its next frame at ff_hot, while its neighbours' offsets move by under 0.002 mV.
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
-ngspice has no periodic noise analysis. The bias, the DAC, the comparator and the follower are simulated from
-their schematics with estimated wire loads, and only the OTA and the switches are drawn. The datasheet describes one
-channel. Four channels on one shared bias are not built yet.
+ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower
+are simulated from their schematics with estimated wire loads, and only the OTA and the switches are drawn. In the
+quad the rails
+between the slices are estimates of 0.5 Ohm a slice pitch, and the substrate that the slices share is not
+modelled. Only cathode contacts are served: a detector contact that gives current of the other sign needs a slice
+with the opposite polarity, which is not built.
 
 At the six crossings of process, supply, temperature and passives that ``make crossings`` runs outside CI
 (``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp and the two rows that the
 specification states at tt only: the typical gain (1.75 to 2.23 V/s at the slow and fast crossings) and the supply
-current (up to 45.0 uA at ff, 1.62 V, 70 C).
+current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 uA at tt, 1.62 V, 70 C).

@@ -80,7 +80,7 @@ leakage row. `ota` covers 32,530 um2 and `switches` 17,704 um2. The picture `doc
 
 Every figure below is from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone of this tree, at tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). `ota` and `switches` are simulated from their
-extracted netlists (Magic, capacitance only), and `bias`, `trim_dac`, `comparator` and `follower` from their
+extracted netlists (Magic, capacitance only), and `bias`, `vref_buffer`, `trim_dac`, `comparator` and `follower` from their
 schematics with estimated wire loads. The netlist column says which of the two a bench holds: "extracted" where it
 contains the drawn core, "schematic" where it holds only schematic cells. signoff prints "on the schematic" for
 every row of this configuration, because not every cell is drawn. Mismatch rows ran 30 samples (auto-zero offset,
@@ -91,31 +91,31 @@ held `vref`) and 10 samples (trim) at tt.
 | Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.969 | 1.751 | 2.227 | extracted | met |
 | Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.05 | -1.12 | -1.18 | extracted | met |
 | Offset after trim (mV) | -0.5 to 0.5 | -0.150 | -0.102 | -0.186 | extracted | met (stretch 0.2 met) |
-| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.21 worst | | | extracted | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.58 | | | extracted | met |
-| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0045 | | | extracted | met |
+| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.24 worst | | | extracted | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.45 | | | extracted | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0041 | | | extracted | met |
 | `vref` movement during a trial, worst of five (mV) | 0.05 | 0.015 | 0.030 | 0.018 | extracted | met |
 | Reset-switch leakage (fA) | 50 | 0.045 | 0.0087 | 4.19 | extracted | met |
-| Output noise with double sampling (uV rms) | 300 | 150 | 137 | 227 | extracted | met |
+| Output noise with double sampling (uV rms) | 300 | 156 | 143 | 232 | extracted | met |
 | Phase margin, auto-zero (deg) | 60 | 89.9 | 87.4 | 89.8 | extracted | met |
 | Phase margin, reset (deg) | 60 | 84.5 | 82.5 | 84.3 | extracted | met |
 | Phase margin, integrate (deg) | 60 | 87.8 | 88.1 | 87.6 | extracted | met |
-| Phase margin, `vref` buffer (deg) | 60 | 67.7 | 67.3 | 68.3 | schematic | met |
-| `vref` output impedance, 1 Hz to 1 MHz (kOhm) | 3 | 1.91 | 2.21 | 1.68 | schematic | met |
+| Phase margin, `vref` buffer (deg) | 60 | 68.4 | 68.3 | 68.8 | schematic | met |
+| `vref` output impedance, 1 Hz to 1 MHz (kOhm) | 3 | 1.97 | 2.32 | 1.72 | schematic | met |
 | Output span (V) | 0.5 | 0.87 | 0.71 | 1.01 | extracted | met |
-| Supply current (uA) | 40 at tt | 37.0 | | | extracted | met |
-| Bias start-up after a 10 us ramp (us) | 100 | 18.1 | 16.4 | 15.3 | schematic | met |
-| `vref` within 1 mV after a 10 us ramp (us) | 200 | 125 | 145 | 106 | schematic | met |
+| Supply current (uA) | 40 at tt | 38.6 | | | extracted | met |
+| Bias start-up after a 10 us ramp (us) | 100 | 12.7 | 18.4 | 10.2 | schematic | met |
+| `vref` within 1 mV after a 10 us ramp (us) | 200 | 131 | 153 | 111 | schematic | met |
 | DAC span, code 0 to 31 (mV) | 5.89 to 6.51 | 6.21 | 6.02 | 6.41 | schematic | met |
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
-| Time with S1 and S3 both conducting, whole run (ns) | 0 | 1058 | 1383 | 1111 | extracted | missed, in `signoff/pending` |
+| Time with S1 and S3 both conducting, whole run (ns) | 0 | 1056 | 1382 | 1111 | extracted | missed, in `signoff/pending` |
 | The same from the release of `rst_n` after the supply ramp (ns) | 0 | 0 | 0 | 0 | extracted | met |
-| Input offset in the frame after one that rails the integrator (mV) | | 0.067 | 0.215 | -2.69 | extracted | |
-| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.159 | -0.133 | -0.247 | extracted | met |
+| Input offset in the frame after one that rails the integrator (mV) | | 0.067 | 0.215 | -2.68 | extracted | |
+| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.159 | -0.134 | -0.246 | extracted | met |
 | Phase margin of the ladder current's two loops, worse of the two (deg) | 60 | 83.3 | 83.5 | 82.4 | schematic | met |
 | Smaller share of the ladder current in either loop after a supply ramp | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
-| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.058 | -0.043 | -0.067 | extracted | met |
+| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.059 | -0.042 | -0.068 | extracted | met |
 | Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.235 | model | met |
 
 The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
@@ -138,31 +138,74 @@ that .noise cannot give, each printed by the noise bench:
 |---|---|---|---|
 | OTA | 112 | 100 | 131 |
 | follower | 67 | 63 | 74 |
-| bias and `vref` | 33 | 32 | 54 |
+| bias | 52 | 51 | 67 |
+| `vref` buffer and the slice's mirror | 15 | 15 | 19 |
 | trim DAC, comparator, switches and the core's well junctions | under 0.2 | under 0.1 | under 0.2 |
-| all devices in .noise | 135 | 122 | 160 |
+| all devices in .noise | 142 | 129 | 166 |
 | kT/C of the next stage's two samples on 2 pF | 64 | 61 | 69 |
 | shot noise of the zero-bias diffusion on `pd` (S2) | 11 | 2 | 135 |
 | shot noise of the zero-bias diffusion on `vp` (Sp), through Cp's relaxation | 5 | 1 | 56 |
-| total | 150 | 137 | 227 |
+| total | 156 | 143 | 232 |
+
+The bias term grew from 33 uV at tt when the slices' currents moved from copies of `pgate` to sinks that copy a
+strong-inversion diode, whose own flicker noise gives 34 uV (note "Reference sinks of the shared bias").
 
 The same 30 auto-zero samples at ss_cold (`signoff sim signoff/channel.toml offset --corner ss_cold`, outside CI)
-gave 0.94 mV at 3 sigma, down from 1.87 mV before Saux and Sr were widened (note "Auto-zero switch resistance at low
-supply").
+gave 0.78 mV at 3 sigma, down from 1.87 mV before Saux and Sr were widened (note "Auto-zero switch resistance at low
+supply"). The offset bench takes its phases from bench sources through the logic's output resistance since the
+quad was added, which took a sample from 2 minutes to 10 s (note "Offset bench phases").
+
+### Quad
+
+`signoff run signoff/quad.toml` holds the quad to the specification's rows for each of its channels, the worst of
+the four, on the same corners and netlists. Its bench `quad` runs the supply ramp, the start-up and the trim of
+the four slices with `quad_control` in the loop, then a first frame in which all four integrate 2 pA for the gain,
+after which slice 1 ramps at least 0.5 V on 300 pA and slice 3 rails on 2 nA, and a second frame in which the quiet
+slices 0 and 2 are read again. The offset row takes all four slices in the first frame and slices 0 to 2 in the
+second, which follows slice 1's full-scale ramp. The quad's own `offset` bench opens a window right after slice 3
+has railed and its `h` has been taken near the supply, under 10 mismatch samples in which every slice has its own
+draws. `vref` is read against each slice's own `vss`, which holds Cp, Cr and Ch (note "Held sample against the
+slice's own ground"). The quad benches run with the KLU solver, which takes the quad bench from 16.3 to 9.4 minutes
+at tt with the same figures.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Integration gain at 2 pA, lowest and highest of four (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.966, 1.966 | 1.748, 1.748 | 2.224, 2.224 | extracted | met |
+| Offset after trim, worst of four (mV) | 0.5 | 0.170 | 0.148 | 0.204 | extracted | met (stretch 0.2 missed at ff_hot) |
+| Supply current during integration, divided by four (uA) | 40 at tt | 35.2 | | | extracted | met |
+| Change of a quiet slice's offset from the first frame to the second (mV) | 0.05 | 0.0014 | 0.0012 | 0.0002 | extracted | met |
+| Change of a quiet slice's held pedestal against its `vref` (mV) | 0.05 | 0.0001 | 0.0001 | 0.0001 | extracted | met |
+| Swing of the ramping slice before the second frame (V) | at least 0.5 | 0.60 | 0.54 | 0.68 | extracted | met |
+| `vref` at the first trim decision, worst slice (mV) | 1 | 0.0048 | 0.0119 | 0.0013 | extracted | met |
+| `vref` movement during a trial, worst slice (mV) | 0.05 | 0.020 | 0.029 | 0.032 | extracted | met |
+| `vref` when Sp opens against 1 ms later after a rail, worst slice of 10 samples (mV) | 0.1 | 0.029 | | | extracted | met |
+| Slice currents within 5 % after a 10 us ramp (us) | 100 | 12.2 | 17.7 | 9.7 | schematic | met |
+| Every `vref` within 1 mV after a 10 us ramp (us) | 200 | 131 | 152 | 110 | schematic | met |
+| Smaller share of the ladder current in either loop | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
+| Offset in the frame after a rail, railing slice (mV) | | 0.155 | 0.227 | -1.12 | extracted | |
+| Trim codes | | 15 each | 15 each | 15 each | extracted | |
+
+The offset after auto-zero of the quiet slices in the window after the rail lies from -0.23 to 0.37 mV over the 10
+samples, and slice 3's own lies from -3.7 to -3.0 mV, which is the recovery from an over-range frame in its first
+window. The logic bench and the reset test at four channels count 0 failures and 0 unknown outputs, and
+`quad_control` routes with the slacks given under Trim logic. The slices are identical at the corners, so the
+crosstalk rows show only the systematic part of a neighbour's kicks, and the mismatch bench the random part of the
+held sample. The rails between the slices are estimates (0.5 Ohm a slice pitch), and the substrate is not
+modelled.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench and the channel bench at six crossings of process, supply,
-temperature and passives, outside CI, and writes every figure to `doc/crossings.rst`. On the drawn core every
-row holds at every crossing, except the switch overlap during the supply ramp (978 to 1384 ns), as at the corners, and the two rows
-that the specification states at the typical corner only: the
-typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969 V/s at the two tt crossings) and the
-supply current (up to 45.0 uA at ff, 1.62 V, 70 C, and 38.5 and 36.3 uA at the two tt crossings). The recovery
-from an over-range frame misses its row at ff, 1.98 V, 70 C with high passives. There the first frame after the
-rail starts with -7.9 mV of input offset and the second with -0.59 mV, against 0.5 mV, which stands in
-`signoff/pending`. Two cases failed on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C
-with low passives (58.8 degrees, mended by wider Saux and Sr, now 83.7) and the leakage bench's gmin check at ss,
-1.98 V, 0 C (mended by the KLU solver).
+temperature and passives, outside CI, and writes every figure to `doc/crossings.rst` (17 minutes on 8 cores with
+the shared bias and the slice's `vref` buffer). On the drawn core every row holds at every crossing, except the
+switch overlap during the supply ramp (978 to 1384 ns), as at the corners, and the two rows that the specification
+states at the typical corner only: the typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969
+V/s at the two tt crossings) and the supply current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 and 37.9 uA at
+the tt crossings of 1.62 V, 70 C and 1.98 V, 0 C). The recovery from an over-range frame misses its row at ff,
+1.98 V, 70 C with high passives. There the first frame after the rail starts with -7.8 mV of input offset and the
+second with -0.58 mV, against 0.5 mV, which stands in `signoff/pending`. Two cases failed on the way and were
+mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended by wider Saux and
+Sr, now 83.7) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
 
 ### Model
 
@@ -180,19 +223,20 @@ and 10 ms of its own transistor frame at 2 pA, and prints the slope difference w
 | slope against 1/C (%) | -0.81 | -0.84 | -0.79 |
 | output drift from leakage over 250 ms (uV) | 0.35 | 0.22 | -0.85 |
 | input offset after trim, end of a dark frame (mV) | -0.173 | -0.149 | -0.004 |
-| output noise (uV rms) | 154.6 | 140.1 | 241.1 |
+| output noise (uV rms) | 157.2 | 143.0 | 242.9 |
 
-The model's noise leaves out the noise bench's bias and `vref` term. The planted fault `follower_bulk_to_vss` ties
+The model's noise leaves out the noise bench's bias and `vref` buffer terms. The planted fault `follower_bulk_to_vss` ties
 the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the
 fault runs of `signoff run signoff/channel.toml`, outside
 the rows `model_gain_typical` and `model_gain`. `make records` writes the model's full-frame records at tt into
-`doc/records.rst`: the output stays within 0.061 mV of a straight line from 0.2 to 2 pA and leaves its span from
-5 pA up, and 20,000 seeded frames give 156.2 uV rms against the model's 154.6 uV.
+`doc/records.rst`: the output stays within 0.062 mV of a straight line from 0.2 to 2 pA and leaves its span from
+5 pA up, and 20,000 seeded frames give 158.7 uV rms against the model's 157.2 uV.
 
 ### Trim logic
 
-`tb/run.sh` compiles `rtl/` and `tb/` in Icarus and runs the testbench and the reset test (bench `logic`). The
-testbench places `channel_control` around a behavioural channel whose comparator decides on the sign of a set
+`tb/run.sh` compiles `rtl/` and `tb/` in Icarus and runs the testbench and the reset test (bench `logic`), with
+one channel (`sh tb/run.sh`) or four (`sh tb/run.sh 4`, in `signoff/quad.toml`). The testbench places
+`channel_control` around behavioural channels whose comparators decide on the sign of a set
 offset plus the pedestal held on Cp, trims 105 offsets at each of the slowest and fastest allowed clock (every
 code's middle and both edges, offsets beyond the span, and trims after a reset in a priming pass, in a trial and
 with the clock stopped), matches every cycle's outputs against the phase table, checks the park levels while
@@ -200,17 +244,22 @@ with the clock stopped), matches every cycle's outputs against the phase table, 
 with the clock stopped during integration. S1 and S3 both follow `rst`, so the logic can only keep them apart by
 holding `rst` known and moving it on a clock edge, which the testbench checks. The break-before-make itself is in
 the drivers of `switches`. The reset test counts output bits that are unknown at any clock edge from the first
-fall of `rst_n`. The testbench counts 0 failures in 210 trims and 18 frames, and the reset test finds 0 unknown
-output bits. The planted fault `short_evaluate`, a trial's evaluate phase one cycle short, gives 1581 failures.
+fall of `rst_n`. With four channels slice k takes the list of offsets rotated by k times a quarter of its
+length, so the four searches of one trim always meet different offsets, and every slice's trial and final codes are
+checked on their own. At both counts the testbench counts 0 failures in 210 trims and 18 frames, and the reset
+test finds 0 unknown output bits. The planted fault `short_evaluate`, a trial's evaluate phase one cycle short,
+gives 1581 failures, and `shared_decision`, every slice's search reading slice 0's decision, gives 2902 at four
+channels.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
 99 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC
 and at ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.517 ns (the 10 ns bound on
 `rst_n`), the worst hold slack 0.168 ns at the fast corner, and the detailed router leaves no violation. The
-block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die.
+block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die. `sh flow/run.sh quad_control` takes the four-slice
+top into `build/flow_quad` the same way: 8.502 ns of setup slack, 0.150 ns of hold slack, no route violation, and
+287 cells, 3,343 um2 of them, in a 7,240 um2 die.
 
-Every row that is missed stands in `signoff/pending` with its figures and reasons, beside the four channels on one
-shared bias, which are not built yet. The datasheet,
+Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
 `doc/datasheet.rst`, holds the pins, the operation, every figure with its source, and the plots.
 
 ## Commands
@@ -218,13 +267,20 @@ shared bias, which are not built yet. The datasheet,
     make sim        # the whole channel at tt, with the trim logic in ngspice through d_cosim
     make layout     # the drawn core into build/layout
     make crossings  # the crossings, outside CI, into doc/crossings.rst
-    make logic      # the trim logic's testbench and reset test in Icarus
-    make flow       # the trim logic through the stock OpenROAD flow into build/flow
+    make logic      # the trim logic's testbench and reset test in Icarus, with one and with four channels
+    make flow       # channel_control and quad_control through the stock OpenROAD flow into build/flow and build/flow_quad
     make records    # the model's records at tt, outside CI, into doc/records.rst
     make plots      # the datasheet's plots, from the benches at tt and the two layouts, into doc/
-    make test       # tests, then signoff run on every configuration in signoff/, then signoff/pending
+    make test       # tests, then signoff run on every configuration in signoff/, the quad beside the others, then signoff/pending
 
-Each installs what it needs that is missing from the machine. The continuous-integration entry is `.ci/run`.
+`signoff sim signoff/quad.toml quad --corner tt` runs the quad bench alone (about 9.5 minutes on one core).
+
+Each installs what it needs that is missing from the machine. The continuous-integration entry is `.ci/run`. Its
+run on a clean clone of this tree with an empty HOME took 24 minutes 13 s of wall time and 160 minutes of CPU time
+on 8 cores, and ended with SIGNOFF OPEN for `channel` (only the row in `signoff/pending` missed) and SIGNOFF PASS
+for `core` and `quad`. The three quad bench runs are the longest, about 10 minutes each, so the other
+configurations run beside the quad at a lower priority. The same bench took up to 40 % longer at one time of the
+day than at another on this machine, so the margin to 30 minutes is small.
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the three corners and
 under mismatch and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed
