@@ -23,7 +23,8 @@ vcopy_level copy_level 0 0.7
 .save v(xdut.xslice.integ) v(xdut.xslice.h) v(az) v(hold) v(q)
 
 .control
-* klu, which took three quarters of the default solver's time on the trim bench at tt, with the same figures
+* klu, which took three quarters of the default solver's time on the trim bench at tt; here it moved the trimmed
+* offset by 0.1 uV and the supply-ramp overlap by 2 ns
 option klu
 tran 20n 32.8m 0 5u
 

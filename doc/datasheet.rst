@@ -283,14 +283,14 @@ The corners are those of the specification:
      - -5 to 5
      - -1.05
      - -1.12
-     - -1.18
+     - -1.19
      - extracted
      - ``channel``
    * - Input offset after the start-up trim (mV)
      - -0.5 to 0.5 (stretch -0.2 to 0.2)
      - -0.150
-     - -0.102
-     - -0.186
+     - -0.101
+     - -0.187
      - extracted
      - ``channel``
    * - Input offset after trim, worst of 10 mismatch samples (mV)

@@ -7,4 +7,5 @@ and substituted nothing, so every measure asked for ``i(v.xfastvota)`` and the r
 tt. The names are now written ``{$k}`` and ``{$current}``, which ngspice expands before the dot.
 
 A test inside the loop compared ``gain$k`` in an ``if``, where ngspice does not substitute loop variables (note
-"Start-up bench measure"). It was changed to copy ``gain$k`` into a plain vector before the ``if`` before it ran.
+"Start-up bench measure"). It was found before the bench first ran, and ``gain$k`` is now copied into a plain
+vector that the ``if`` compares.

@@ -89,8 +89,8 @@ held `vref`) and 10 samples (trim) at tt.
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.969 | 1.751 | 2.227 | extracted | met |
-| Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.05 | -1.12 | -1.18 | extracted | met |
-| Offset after trim (mV) | -0.5 to 0.5 | -0.150 | -0.102 | -0.186 | extracted | met (stretch 0.2 met) |
+| Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.05 | -1.12 | -1.19 | extracted | met |
+| Offset after trim (mV) | -0.5 to 0.5 | -0.150 | -0.101 | -0.187 | extracted | met (stretch 0.2 met) |
 | Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.24 worst | | | extracted | met |
 | Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.45 | | | extracted | met |
 | `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0041 | | | extracted | met |
@@ -252,11 +252,11 @@ gives 1581 failures, and `shared_decision`, every slice's search reading slice 0
 channels.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
-99 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC
+148 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC
 and at ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.517 ns (the 10 ns bound on
 `rst_n`), the worst hold slack 0.168 ns at the fast corner, and the detailed router leaves no violation. The
 block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die. `sh flow/run.sh quad_control` takes the four-slice
-top into `build/flow_quad` the same way: 8.502 ns of setup slack, 0.150 ns of hold slack, no route violation, and
+top into `build/flow_quad` the same way (98 s in the same run): 8.502 ns of setup slack, 0.150 ns of hold slack, no route violation, and
 287 cells, 3,343 um2 of them, in a 7,240 um2 die.
 
 Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
