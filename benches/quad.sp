@@ -1,33 +1,36 @@
-four channels on one bias with the trim logic in the loop: start-up, trim, a frame in which one slice rails and one ramps full scale, then a second frame
+four channels on one bias with the trim logic in the loop: start-up, trim, a whole frame in which one slice rails and one ramps full scale, then a second frame
 
 .include quad_power_up.spice
 
 * logic inputs, with real edges and a source resistance in quad_logic.spice
 vclk1 clk1 0 pulse(0 {vdd} 1u 5n 5n 495n 1u 620)
-vclk2 clk_src clk1 pulse(0 {vdd} 6.690m 5n 5n 495n 1u 40)
-vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0 6.7m 0 6.700005m {vdd} 6.703m {vdd} 6.703005m 0)
+vclk2 clk_src clk1 pulse(0 {vdd} 250.590m 5n 5n 495n 1u 40)
+vframe frame_src 0 pwl(0 0 600u 0 600.005u {vdd} 603u {vdd} 603.005u 0 250.6m 0 250.600005m {vdd} 250.603m {vdd}
++ 250.603005m 0)
 
-* 2 pA into every slice; after the gain window slice 1 ramps at least 0.5 V on 300 pA and slice 3 rails on 2 nA
-iphoto0 pd0 0 pwl(0 0 615u 0 616u 2p)
-iphoto1 pd1 0 pwl(0 0 615u 0 616u 2p 4.65m 2p 4.651m 300p 6.65m 300p 6.651m 2p)
-iphoto2 pd2 0 pwl(0 0 615u 0 616u 2p)
-iphoto3 pd3 0 pwl(0 0 615u 0 616u 2p 4.65m 2p 4.651m 2n 6.65m 2n 6.651m 2p)
+* 2 pA into every slice for the gain window; then slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA
+* for the rest of the 250 ms frame, and the other slices sit in the dark until the second frame
+iphoto0 pd0 0 pwl(0 0 615u 0 616u 2p 4.65m 2p 4.651m 0 250.55m 0 250.551m 2p)
+iphoto1 pd1 0 pwl(0 0 615u 0 616u 2p 4.65m 2p 4.651m 300p 6.65m 300p 6.651m 0 250.55m 0 250.551m 2p)
+iphoto2 pd2 0 pwl(0 0 615u 0 616u 2p 4.65m 2p 4.651m 0 250.55m 0 250.551m 2p)
+iphoto3 pd3 0 pwl(0 0 615u 0 616u 2p 4.65m 2p 4.651m 2n 250.55m 2n 250.551m 2p)
 
 .save v(out0) v(out1) v(out2) v(out3) v(pd0) v(pd1) v(pd2) v(pd3) i(vsup) v(rst) v(track) v(cmp_clk)
 .save v(xdut.xslice0.vref) v(xdut.xslice1.vref) v(xdut.xslice2.vref) v(xdut.xslice3.vref)
 .save v(xdut.xslice0.xcore.vp) v(xdut.xslice1.xcore.vp) v(xdut.xslice2.xcore.vp) v(xdut.xslice3.xcore.vp)
-.save v(xdut.xslice1.integ) v(xdut.xslice3.integ) v(xdut.vref_raw) v(xdut.vss0) v(xdut.vss1) v(xdut.vss2) v(xdut.vss3)
+.save v(vdd) v(xdut.xslice1.integ) v(xdut.xslice3.integ) v(xdut.vref_raw) v(xdut.vss0) v(xdut.vss1) v(xdut.vss2) v(xdut.vss3)
 .save v(d0_0) v(d1_0) v(d2_0) v(d3_0) v(d4_0) v(d0_1) v(d1_1) v(d2_1) v(d3_1) v(d4_1)
 .save v(d0_2) v(d1_2) v(d2_2) v(d3_2) v(d4_2) v(d0_3) v(d1_3) v(d2_3) v(d3_3) v(d4_3)
 
 .control
 * klu, which takes 0.58 of the default sparse solver's time on the four slices at tt
+* a largest step of 250 us lets the long frame pass in a thousand steps
 option klu
-tran 20n 7.8m 0 5u
+tran 20n 251.8m 0 250u
 
 * each window's reset ends at the second fall of rst after its frame request
 meas tran first_reset_end when v(rst)=0.9 fall=2 td=599u
-meas tran second_reset_end when v(rst)=0.9 fall=2 td=6.69m
+meas tran second_reset_end when v(rst)=0.9 fall=2 td=250.59m
 let gain_start = first_reset_end + 1m
 let gain_stop = first_reset_end + 4m
 let first_early = first_reset_end + 0.1m
@@ -123,14 +126,17 @@ end
 
 * slice 1's ramp before the second frame, which must reach the full 0.5 V
 meas tran ramp_start find v(xdut.xslice1.integ) at=$&first_early
-meas tran ramp_end find v(xdut.xslice1.integ) at=6.69m
+meas tran ramp_end find v(xdut.xslice1.integ) at=250.59m
 let ramped_swing_v = ramp_end - ramp_start
 
 let offset_ramped_mv = 1000 * offset_second1
 let offset_railed_mv = 1000 * offset_second3
-meas tran railed_integ find v(xdut.xslice3.integ) at=6.69m
+meas tran railed_integ find v(xdut.xslice3.integ) at=250.59m
+let railed = v(xdut.xslice3.integ) gt (v(vdd) - 0.05)
+meas tran rail_time integ railed from=616u to=250.59m
+let rail_ms = 1000 * rail_time
 print gain_min_vps gain_max_vps offset_trim_worst_mv idd_per_channel_ua crosstalk_offset_mv crosstalk_held_mv
-print vref_settle_mv trial_vref_mv ramped_swing_v offset_ramped_mv offset_railed_mv railed_integ code0 code1 code2 code3
+print vref_settle_mv trial_vref_mv ramped_swing_v offset_ramped_mv offset_railed_mv railed_integ rail_ms code0 code1 code2 code3
 print gain0 gain1 gain2 gain3
 .endc
 .end
