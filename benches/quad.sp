@@ -104,7 +104,7 @@ foreach k 0 1 2 3
   let code$k = 16 * (v(d4_$k)[final] gt 0.9) + 8 * (v(d3_$k)[final] gt 0.9) + 4 * (v(d2_$k)[final] gt 0.9) + 2 * (v(d1_$k)[final] gt 0.9) + (v(d0_$k)[final] gt 0.9)
 end
 
-* the second frame: slice 3 follows its rail and is left out; slice 1 follows a full-scale ramp
+* the second frame: slice 3 follows its rail and has a row of its own; slice 1 follows a full-scale ramp
 foreach k 0 1 2
   let worst = 1000 * abs(offset_second$k)
   if worst > offset_trim_worst_mv

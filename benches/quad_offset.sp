@@ -12,8 +12,7 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vcode4 code4 0 pwl(0 0 10u {vdd})
 vlow low 0 0
 
-* photodiodes in the dark; slice 3 rails on 20 nA after the first frame's reset, and a bench current takes
-* its h to about 0.25 V under the supply, where Saux's leakage leaves it after a long rail
+* photodiodes in the dark; slice 3 rails on 20 nA after the first frame's reset
 cpd0 pd0 0 2p
 cpd1 pd1 0 2p
 cpd2 pd2 0 2p
@@ -23,7 +22,6 @@ idark1 pd1 0 1f
 idark2 pd2 0 1f
 idark3 pd3 0 1f
 irail pd3 0 pwl(0 0 311u 0 311.1u 20n 380u 20n 380.1u 0)
-ipull 0 xdut.xslice3.h pwl(0 0 311u 0 311.1u {0.09u * (vdd - 1)} 381u {0.09u * (vdd - 1)} 381.1u 0)
 
 xdut vdd 0 pd0 pd1 pd2 pd3 out0 out1 out2 out3 az hold rst track low
 + low low low low code4 low low low low code4 low low low low code4 low low low low code4

@@ -15,7 +15,8 @@ XDAC_FAST dac_fast dac_fast 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 
 * vref loads: the ladder centre's worst mismatch sunk from vref (0.3 of the dac diode, 0.3 uA), Sr with Cr
 * (6 pF) and Sp with Cp (4 pF), their nfets held on as in auto-zero
 XLADDER_FAST vref_fast dac_fast 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XSR_FAST vref_fast vdd_fast cr_fast 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR1_FAST vref_fast vdd_fast sr_middle_fast 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSR2_FAST sr_middle_fast vdd_fast cr_fast 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ccr_fast cr_fast 0 6p
 XSP_FAST vref_fast vdd_fast cp_fast 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Ccp_fast cp_fast 0 4p
@@ -31,7 +32,8 @@ XOTA_SLOW ota_slow ota_slow 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 
 XFOL_SLOW fol_slow fol_slow 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDAC_SLOW dac_slow dac_slow 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLADDER_SLOW vref_slow dac_slow 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XSR_SLOW vref_slow vdd_slow cr_slow 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR1_SLOW vref_slow vdd_slow sr_middle_slow 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSR2_SLOW sr_middle_slow vdd_slow cr_slow 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ccr_slow cr_slow 0 6p
 XSP_SLOW vref_slow vdd_slow cp_slow 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Ccp_slow cp_slow 0 4p

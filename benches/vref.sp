@@ -24,11 +24,14 @@ rd4 d4_drive d4 1k
 vaz az_drive 0 0
 raz az_drive az 1k
 
-* loads that the switches put on vref: Sr samples vref onto Cr, Sp samples the ladder centre (vref while az is
-* high) onto Cp, nfets of a few kohm as in the switches cell; cdirect stands for the nodes held at vref directly (the T-switch
-* middle node, pd through S2 and S3, wires), from 1 pF to 12 pF
+* loads that the switches put on vref: Sr samples vref onto Cr through its two nfets, whose middle node its clamp
+* holds at vref while the gate is low, Sp samples the ladder centre (vref while az is high) onto Cp, nfets of a few
+* kohm as in the switches cell; cdirect stands for the nodes held at vref directly (the T-switch middle node, pd
+* through S2 and S3, wires), from 1 pF to 12 pF
 vsr sr_gate 0 0
-xsr vref sr_gate cr_top 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr1 vref sr_gate sr_middle 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr2 sr_middle sr_gate cr_top 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrm sr_middle sr_gate vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 ccr cr_top 0 6p
 vsp sp_gate 0 0
 xsp tap sp_gate cp_top 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,14 +5,21 @@ XS1 out g1 m m sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XS2 m g2 pd m sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as S1; its pd diffusion sees only the offset to m
 XS3 m g3 vref m sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds m with vsb = 0, so it stays on with vref at 0.87 V and vdd at 1.62 V
 
-* auto-zero switch
-XSan out ga h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its body effect at 1.62 V and 0 C puts Ron times Ch near the auto-zero loop's unity gain; wider moves it out, and Sr takes the same charge
-XSap out gab h vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts when h sits above vdd - vth(n); its junction leakage into h cancels the nfet's
+* auto-zero t-switch, its middle node ma held at vref while az is low
+* with out at a rail, the half on out leaks into ma and the clamp, and the half on h has only the clamp's drop across it
+XSan1 out ga ma vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two halves in series at twice the width keep Ron times Ch of a single 1 um gate, whose body effect at 1.62 V and 0 C set the auto-zero loop's margin
+XSap1 out gab ma vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts when ma sits above vdd - vth(n)
+XSan2 ma ga h vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSan1
+XSap2 ma gab h vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSap1; its junction leakage into h cancels the nfet's
+XSam ma ga vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; on ga alone it turns on only after the nfets are off, and a weak clamp keeps ma far enough from the rails
 
 * aux reference switch, a copy of saux on the same gates
 * vr then takes the same charge and droops with the same junctions as h, so the aux pair sees both alike
-XSrn vref ga vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSan
-XSrp vref gab vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSap
+XSrn1 vref ga mr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSan1
+XSrp1 vref gab mr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSap1
+XSrn2 mr ga vr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSan2
+XSrp2 mr gab vr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSap2
+XSrm mr ga vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSam
 
 * pedestal switch in its own isolated p-well tied to tap
 XSp tap gp vp tap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its vp junction sets how fast cp relaxes towards tap

@@ -148,7 +148,9 @@ removes the last ramp's charge. In auto-zero, ``pd`` is held at ``vref`` through
 sample the OTA output onto Ch and ``vref`` onto Cr, and the auxiliary pair nulls the OTA's offset. Sp samples the
 code's DAC tap onto Cp from the end of auto-zero to the start of the reset, and ``vp`` is then held for the whole
 frame. The reset shorts Cf with the OTA in unity gain, so every ramp starts at ``vref`` plus the residual offset.
-During integration S3 holds the T-switch's middle node at ``vref``, so S2 has only the offset across it.
+During integration S3 holds the T-switch's middle node at ``vref``, so S2 has only the offset across it. Saux and
+Sr are T-switches of the same kind, two transmission gates in series whose middle node a pfet holds at ``vref``
+while ``az`` is low, so an OTA output at either rail leaves ``h`` where auto-zero put it.
 
 .. list-table:: Phases (S1 = ``rst``, S2 = ``hold`` or ``rst``, S3 = not ``rst``, Saux = Sr = ``az``, Sp = ``track``)
    :header-rows: 1
@@ -274,35 +276,35 @@ The corners are those of the specification:
      - Bench
    * - Integration gain at 2 pA, channel output (V/s)
      - 1.9 to 2.1 at tt, 1.69 to 2.39
-     - 1.969
-     - 1.751
-     - 2.227
+     - 1.970
+     - 1.752
+     - 2.228
      - extracted
      - ``channel``
    * - Slope against 1/C of Cf as drawn, 20 ms window (%)
      - -5 to 5
-     - -1.05
-     - -1.12
-     - -1.19
+     - -1.01
+     - -1.08
+     - -1.13
      - extracted
      - ``channel``
    * - Input offset after the start-up trim (mV)
      - -0.5 to 0.5 (stretch -0.2 to 0.2)
-     - -0.150
-     - -0.101
+     - -0.152
+     - -0.111
      - -0.187
      - extracted
      - ``channel``
    * - Input offset after trim, worst of 10 mismatch samples (mV)
      - -0.5 to 0.5
-     - -0.24
+     - -0.13
      -
      -
      - extracted
      - ``trim``
    * - Input offset after auto-zero, 3 sigma of 30 samples (mV)
      - 3
-     - 0.45
+     - 0.47
      - 0.78 (1)
      -
      - extracted
@@ -318,7 +320,7 @@ The corners are those of the specification:
      - 300
      - 156
      - 143
-     - 232
+     - 231
      - extracted
      - ``noise``
    * - Phase margin, auto-zero (deg)
@@ -331,13 +333,13 @@ The corners are those of the specification:
    * - Phase margin, reset (deg)
      - 60
      - 84.5
-     - 82.5
+     - 82.6
      - 84.3
      - extracted
      - ``stability``
    * - Phase margin, integrate (deg)
      - 60
-     - 87.8
+     - 87.9
      - 88.1
      - 87.6
      - extracted
@@ -360,7 +362,7 @@ The corners are those of the specification:
      - at least 0.5
      - 0.87
      - 0.71
-     - 1.01
+     - 1.02
      - extracted
      - ``swing``
    * - Supply current during integration (uA)
@@ -386,15 +388,15 @@ The corners are those of the specification:
      - ``startup``
    * - ``vref`` when Sp opens against 1 ms later, worst of 30 samples (mV)
      - 0.1
-     - 0.0041
+     - 0.0061
      -
      -
      - extracted
      - ``offset``
    * - ``vref`` movement during a trial, worst of five (mV)
      - 0.05
-     - 0.015
-     - 0.030
+     - 0.016
+     - 0.024
      - 0.018
      - extracted
      - ``channel``
@@ -419,18 +421,18 @@ The corners are those of the specification:
      - -3.29
      - schematic
      - ``dac``
-   * - Input offset in the frame after one that rails the integrator (mV)
-     -
-     - 0.067
-     - 0.215
-     - -2.68
+   * - Input offset in the first frame after a whole 250 ms frame at the supply (mV)
+     - -0.5 to 0.5
+     - 0.178
+     - 0.214
+     - 0.030
      - extracted
      - ``overrange``
    * - Input offset in the second frame after it (mV)
      - -0.5 to 0.5
-     - -0.159
-     - -0.134
-     - -0.246
+     - -0.158
+     - -0.145
+     - -0.197
      - extracted
      - ``overrange``
    * - Phase margin of the ladder current's two loops, worse of the two (deg)
@@ -456,9 +458,9 @@ The corners are those of the specification:
      - ``channel``
    * - Time with S1 and S3 both conducting, whole run (ns)
      - 0
-     - 1056
-     - 1382
-     - 1111
+     - 998
+     - 1145
+     - 980
      - extracted
      - ``channel``, missed (2)
 
@@ -502,8 +504,8 @@ levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus th
      - 15
      - 19
    * - trim DAC, comparator, switches and the core's well junctions
-     - under 0.2
-     - under 0.1
+     - under 0.3
+     - under 0.4
      - under 0.2
    * - all devices in .noise
      - 142
@@ -524,7 +526,7 @@ levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus th
    * - total
      - 156
      - 143
-     - 232
+     - 231
 
 The kT/C of Cp, Cr and Ch is frozen with the held nodes and cancels in the double sampling, except where a held
 node relaxes within the frame, which the ``vp`` term counts. Photocurrent shot noise is excluded, as the
@@ -552,11 +554,12 @@ Quad
 The quad's figures come from ``signoff run signoff/quad.toml`` in the same run, on the same corners and netlists.
 A figure over the four channels is the worst of the four. The bench ``quad`` runs the supply ramp, the start-up
 and the trim of the four slices with ``quad_control`` in the loop. In its first frame all four slices integrate
-2 pA, and the gain is read from 1 to 4 ms after the reset. Slice 1 then ramps at least 0.5 V on 300 pA and slice 3
-rails on 2 nA, and the second frame reads the quiet slices 0 and 2 again. The offset row takes all four slices in
-the first frame and slices 0 to 2 in the second, which follows slice 1's full-scale ramp. The quad's ``offset``
-bench opens a window right after slice 3 has railed and its ``h`` has been taken to about 0.25 V under the supply,
-under 10 mismatch samples in which each slice has its own draws. ``vref`` is read against each slice's own
+2 pA, and the gain is read from 1 to 4 ms after the reset. Slice 1 then ramps at least 0.5 V on 300 pA, slice 3
+rails on 2 nA for the rest of the 250 ms frame (245.4 ms at the supply), and slices 0 and 2 sit in the dark. The
+second frame reads the quiet slices 0 and 2 again and slice 3 after its rail. The offset row takes all four slices
+in the first frame and slices 0 to 2 in the second, which follows slice 1's full-scale ramp. The quad's ``offset``
+bench opens a window right after slice 3 has railed, under 10 mismatch samples in which each slice has its own
+draws. ``vref`` is read against each slice's own
 ``vss``, on which Cp, Cr and Ch hold their samples. The crosstalk, swing and ``vref`` rows are the project's own.
 
 .. list-table:: Figures of the quad
@@ -573,15 +576,15 @@ under 10 mismatch samples in which each slice has its own draws. ``vref`` is rea
    * - Integration gain at 2 pA, lowest and highest of four (V/s)
      - 1.9 to 2.1 at tt, 1.69 to 2.39
      - 1.966, 1.966
-     - 1.748, 1.748
-     - 2.224, 2.224
+     - 1.749, 1.749
+     - 2.225, 2.225
      - extracted
      - ``quad``
    * - Input offset after the start-up trim, worst of four (mV)
      - 0.5 (stretch 0.2)
-     - 0.170
-     - 0.148
-     - 0.204
+     - 0.173
+     - 0.160
+     - 0.205
      - extracted
      - ``quad``
    * - Supply current during integration, divided by four (uA)
@@ -593,16 +596,16 @@ under 10 mismatch samples in which each slice has its own draws. ``vref`` is rea
      - ``quad``
    * - Change of a quiet slice's offset from the first frame to the second (mV)
      - 0.05
-     - 0.0014
-     - 0.0012
-     - 0.0002
+     - 0.0005
+     - 0.0007
+     - 0.0003
      - extracted
      - ``quad``
    * - Change of a quiet slice's held pedestal against its ``vref`` (mV)
      - 0.05
      - 0.0001
      - 0.0001
-     - 0.0001
+     - 0.0005
      - extracted
      - ``quad``
    * - Swing of the ramping slice before the second frame (V)
@@ -614,29 +617,29 @@ under 10 mismatch samples in which each slice has its own draws. ``vref`` is rea
      - ``quad``
    * - ``vref`` at the first trim decision, worst slice (mV)
      - 1
-     - 0.0048
-     - 0.0119
-     - 0.0013
+     - 0.0049
+     - 0.0121
+     - 0.0015
      - extracted
      - ``quad``
    * - ``vref`` movement during a trial, worst slice (mV)
      - 0.05
      - 0.020
-     - 0.029
+     - 0.024
      - 0.032
      - extracted
      - ``quad``
    * - ``vref`` when Sp opens against 1 ms later, after a neighbour's rail, worst slice of 10 samples (mV)
      - 0.1
-     - 0.029
+     - 0.0061
      -
      -
      - extracted
      - ``offset``
    * - Slice currents within 5 % after a 10 us supply ramp (us)
      - 100
-     - 12.2
-     - 17.7
+     - 12.7
+     - 18.0
      - 9.7
      - schematic
      - ``startup``
@@ -647,11 +650,11 @@ under 10 mismatch samples in which each slice has its own draws. ``vref`` is rea
      - 110
      - schematic
      - ``startup``
-   * - Input offset in the second frame, the slice that railed in the first (mV)
-     -
-     - 0.155
-     - 0.227
-     - -1.12
+   * - Input offset in the second frame, the slice that railed for the whole first (mV)
+     - -0.5 to 0.5
+     - 0.176
+     - 0.222
+     - 0.030
      - extracted
      - ``quad``
    * - Final trim codes
@@ -662,10 +665,9 @@ under 10 mismatch samples in which each slice has its own draws. ``vref`` is rea
      - extracted
      - ``quad``
 
-The offset after auto-zero of the quiet slices in the window after the rail lies from -0.23 to 0.37 mV over the
-10 samples. Slice 3's own lies from -3.7 to -3.0 mV, which is the recovery from an over-range frame in its first
-window (see Limitations). At the corners the four slices are identical, so the crosstalk rows show the systematic
-part of a neighbour's kicks and the mismatch bench the random part of the held sample.
+The offset after auto-zero in the window after the rail lies from -0.25 to 0.35 mV for the quiet slices and from
+0.19 to 0.55 mV for slice 3 over the 10 samples. At the corners the four slices are identical, so the crosstalk rows
+show the systematic part of a neighbour's kicks and the mismatch bench the random part of the held sample.
 
 Model
 -----
@@ -695,28 +697,28 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - ff_hot
    * - Model slope against the transistor frame (%)
      - -2 to 2
-     - -0.059
-     - -0.042
-     - -0.068
+     - -0.060
+     - -0.043
+     - -0.071
    * - Gain at 2 pA over 250 ms (V/s)
      - 1.9 to 2.1 at tt, 1.69 to 2.39
      - 1.974
      - 1.756
-     - 2.235
+     - 2.236
    * - Slope against 1/C (%)
      -
-     - -0.81
-     - -0.84
-     - -0.79
+     - -0.77
+     - -0.80
+     - -0.74
    * - Output drift from leakage over 250 ms (uV)
      -
-     - 0.35
-     - 0.22
-     - -0.85
+     - 0.28
+     - 0.18
+     - -0.83
    * - Input offset after trim, end of a dark frame (mV)
      -
      - -0.173
-     - -0.149
+     - -0.150
      - -0.004
    * - Output noise with double sampling (uV rms)
      -
@@ -724,16 +726,16 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - 143.0
      - 242.9
 
-The model's noise leaves out the bias and ``vref`` buffer terms of the noise bench (52 and 15 uV at tt), and its
-OTA and follower terms (120 and 77 uV at tt) read above the noise bench's (112 and 67 uV), so its total lies from
-0.2 % below to 5 % above the transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref`` during evaluation,
-and is not compared with the transistors. The planted fault ``follower_bulk_to_vss`` ties the follower's bulk to
-``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the fault runs of
-``signoff run signoff/channel.toml``, outside the rows ``model_gain_typical`` and ``model_gain``.
+The model's noise leaves out the bias and ``vref`` buffer terms of the noise bench (52 and 15 uV at tt), and its OTA
+and follower terms (120 and 77 uV at tt) read above the noise bench's (112 and 67 uV), so its total lies from 0.2 %
+below to 5 % above the transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref``
+during evaluation, and is not compared with the transistors. The planted fault ``follower_bulk_to_vss`` ties the
+follower's bulk to ``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the fault
+runs of ``signoff run signoff/channel.toml``, outside the rows ``model_gain_typical`` and ``model_gain``.
 
 The records too long for the transistors come from the model at tt (``make records``, page ``doc/records.rst``).
 From 0.2 to 2 pA the output stays within ±0.062 mV of a straight line over the full frame, and from 5 pA up the
-ramp leaves its span (at 0.88 V, 178 ms into the frame at 5 pA). The input offset moves by -0.026 mV over a frame
+ramp leaves its span (at 0.89 V, 181 ms into the frame at 5 pA). The input offset moves by +0.038 mV over a frame
 at 2 pA, and 20,000 seeded frames give 158.7 uV rms against the model's 157.2 uV.
 
 
@@ -822,12 +824,12 @@ Layout
 ------
 
 ``layout/core.py`` draws ``ota`` and ``switches`` as two cells, and a top cell ``core`` places the switches above
-the OTA and joins their shared nets. In ``ota`` the main pair, the nulling pair, the folding cascodes and the
-mirror load are interdigitated in common centroid with dummies at the row ends, the main pair has its own guard
-ring, and the ten Cc units sit below the rows. In ``switches`` S1, S2 and S3 share one isolated p-well in deep
-n-well, Sp has its own, and Cf sits at the corner nearest the ``pd`` wiring with its bottom plate on the OTA
-output. ``signoff run signoff/core.toml`` finds no DRC error in Magic or KLayout and an LVS match for both cells.
-``ota`` covers 32,530 um2 and ``switches`` 17,704 um2.
+the OTA and joins their shared nets. In ``ota`` the main pair, the nulling pair, the folding cascodes and the mirror
+load are interdigitated in common centroid with dummies at the row ends, the main pair has its own guard ring, and
+the ten Cc units sit below the rows. In ``switches`` S1, S2 and S3 share one isolated p-well in deep n-well, Sp has
+its own, the T-switches of Saux and Sr sit in the row of gate drivers, and Cf sits at the corner nearest the ``pd``
+wiring with its bottom plate on the OTA output. ``signoff run signoff/core.toml`` finds no DRC error in Magic or
+KLayout and an LVS match for both cells. ``ota`` covers 32,530 um2 and ``switches`` 22,106 um2.
 
 .. image:: core-layout.png
    :alt: the drawn core, switches above the OTA
@@ -837,17 +839,14 @@ Limitations
 
 The break-before-make drivers of S1 and S3 cannot switch while the supply ramps below about 0.6 V, and ``g1``
 and ``g3`` then both follow about half the supply, above the level of ``vref`` + 0.2 V at which the project's own
-row counts a switch as conducting while ``vref`` is still at ground. The row ``switch_overlap`` reads 1056, 1382
-and 1111 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
+row counts a switch as conducting while ``vref`` is still at ground. The row ``switch_overlap`` reads 998, 1145
+and 980 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
-A frame whose photocurrent drives the integrator to the supply gives no reading, and it also disturbs the frames
-that follow it. With ``out`` at the supply, Saux's pfet leaks into ``h``, which follows ``out`` by up to 1 V at
-ff_hot, and four auto-zero cycles cannot bring it back. The next frame then starts with an input offset of up to
--2.7 mV at ff_hot, and the frame after it meets the offset row again at the three corners (bench ``overrange``). At
-the crossing of ff, 1.98 V and 70 C with high passives the two frames read -7.8 mV and -0.58 mV (``make
-crossings``), so there the channel needs a third frame to recover. In the quad a slice that railed for 2 ms reads
--1.12 mV in its next frame at ff_hot, while its neighbours' offsets move by under 0.002 mV.
+A frame whose photocurrent drives the integrator to the supply gives no reading. The frame after it meets the
+offset row: after a whole 250 ms frame at the supply the next frame reads 0.178, 0.214 and 0.030 mV at tt,
+ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads 0.176, 0.222 and 0.030 mV while
+its neighbours' offsets move by under 0.001 mV (bench ``quad``).
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower
@@ -858,6 +857,9 @@ modelled. Only cathode contacts are served: a detector contact that gives curren
 with the opposite polarity, which is not built.
 
 At the six crossings of process, supply, temperature and passives that ``make crossings`` runs outside CI
-(``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp and the two rows that the
-specification states at tt only: the typical gain (1.75 to 2.23 V/s at the slow and fast crossings) and the supply
-current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 uA at tt, 1.62 V, 70 C).
+(``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp, the two rows that the
+specification states at tt only, the typical gain (1.75 to 2.23 V/s at the slow and fast crossings) and the supply
+current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 uA at tt, 1.62 V, 70 C), and the offset in the first frame
+after a whole frame at the supply at ss, 1.98 V, 0 C. There the OTA slews down from 1.98 V at 0.45 V/us and is still
+57 mV high when auto-zero starts, which leaves that frame at -1.15 mV against 0.5 mV, and the frame after it at
+-0.21 mV. The case stands in ``signoff/pending``.

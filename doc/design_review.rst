@@ -234,16 +234,11 @@ checked against the built circuit and its runs.
        S1 and S2.
      - ``channel`` (rows ``offset_trimmed`` at every corner), ``trim`` (row ``trim_mismatch``)
    * - R24
-     - After a frame that drives the integrator to the supply, four auto-zero cycles cannot bring ``h`` back.
-       With ``out`` at the supply, Saux's pfet has no gate drive and leaks into ``h``, which follows ``out`` to
-       within 0.3 V of the supply in 7 ms at ff_hot. The next frame's input offset is then -2.7 mV at ff_hot
-       (+0.07 mV at tt, +0.21 mV at ss_cold).
-     - Fails a row in the next frame
-     - None yet. At the three corners the frame after next starts from an ``h`` within 20 mV and meets the offset
-       row, so the channel recovers in one frame, as the datasheet states. At ff, 1.98 V, 70 C with high passives
-       that frame still reads -0.59 mV, which stands in ``signoff/pending``. A faster aux loop or a longer
-       auto-zero after a rail would mend it.
-     - ``overrange`` (row ``overrange_recovery``, and the figure ``offset_next_mv``) and ``make crossings``
+     - After a whole frame at the supply, Saux's pfet let ``h`` follow ``out``, and the next frame read -3.5 mV at
+       ff_hot.
+     - Fails a row
+     - Saux and Sr became T-switches, their middle nodes held at ``vref``.
+     - rows ``overrange_next_frame`` and ``overrange_recovery``
    * - R25
      - The plan's noise terms, summed, give about 250 uV at ff_hot before the buffer's own noise, which reaches
        ``pd`` through S2's off-state conductance.
@@ -323,7 +318,7 @@ were worked on the specification, the plan and draft netlists of the quad, with 
      - Fails a row as planned
      - The quad offset bench prints the quiet slices' offset as ``offset_az_mv`` and slice 3's as
        ``offset_railed_mv``, which belongs to the recovery from an over-range frame.
-     - ``offset`` of the quad; the over-range recovery in ``signoff/pending``
+     - ``offset`` of the quad; ``quad`` (row ``overrange_next_frame``)
    * - R31
      - ``ib`` sinks copied from the beta multiplier's weak-inversion nfet diode run 4.4 % high at tt and 5.9 %
        at ff_hot, with their drains 0.5 V above the diode's, and leave the channel at 39.7 uA against 40 uA.

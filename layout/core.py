@@ -551,8 +551,10 @@ T_SWITCH = [
 ]
 PEDESTAL_SWITCH = [(NFET, 0.42, ["tap", "vp"], ["gp"])]
 NFETS = [
-    (NFET, 0.5, ["out", "h"], ["ga"]), (NFET, 0.5, ["h", "out"], ["ga"]),
-    (NFET, 0.5, ["vref", "vr"], ["ga"]), (NFET, 0.5, ["vr", "vref"], ["ga"]),
+    *[(NFET, 0.5, nets, ["ga"]) for nets in (["out", "ma"], ["ma", "out"]) * 2],
+    *[(NFET, 0.5, nets, ["ga"]) for nets in (["ma", "h"], ["h", "ma"]) * 2],
+    *[(NFET, 0.5, nets, ["ga"]) for nets in (["vref", "mr"], ["mr", "vref"]) * 2],
+    *[(NFET, 0.5, nets, ["ga"]) for nets in (["mr", "vr"], ["vr", "mr"]) * 2],
     (NFET, 0.42, ["vss", "n2"], ["hold"]), (NFET, 0.42, ["vss", "n2"], ["rst"]),
     (NFET, 0.42, ["vss", "g2"], ["n2"]), (NFET, 0.42, ["vss", "rb"], ["rst"]),
     (NFET, 0.42, ["vss", "x1"], ["rb"]), (NFET, 0.42, ["vss", "x1"], ["g3"]),
@@ -563,8 +565,11 @@ NFETS = [
     (NFET, 0.42, ["vss", "trackb"], ["track"]), (NFET, 0.42, ["vss", "gp"], ["trackb"]),
 ]
 PFETS = [
-    (PFET, 0.5, ["out", "h"], ["gab"]), (PFET, 0.5, ["h", "out"], ["gab"]),
-    (PFET, 0.5, ["vref", "vr"], ["gab"]), (PFET, 0.5, ["vr", "vref"], ["gab"]),
+    *[(PFET, 0.5, nets, ["gab"]) for nets in (["out", "ma"], ["ma", "out"]) * 2],
+    *[(PFET, 0.5, nets, ["gab"]) for nets in (["ma", "h"], ["h", "ma"]) * 2],
+    (PFET, 0.42, ["ma", "vref"], ["ga"]), (PFET, 0.42, ["mr", "vref"], ["ga"]),
+    *[(PFET, 0.5, nets, ["gab"]) for nets in (["vref", "mr"], ["mr", "vref"]) * 2],
+    *[(PFET, 0.5, nets, ["gab"]) for nets in (["mr", "vr"], ["vr", "mr"]) * 2],
     (PFET, 0.84, ["vdd", "p2"], ["hold"]), (PFET, 0.84, ["p2", "n2"], ["rst"]),
     (PFET, 0.84, ["vdd", "g2"], ["n2"]), (PFET, 0.84, ["vdd", "rb"], ["rst"]),
     (PFET, 0.84, ["vdd", "px1"], ["rb"]), (PFET, 0.84, ["px1", "x1"], ["g3"]),
@@ -577,7 +582,7 @@ PFETS = [
 
 # met2 tracks above the transistors (diffusions, taps, capacitor plates) and below them (gates)
 UPPER = ["n2", "p2", "g2", "rb", "x1", "px1", "y1", "py1", "x2", "g1", "y2", "g3", "gab", "ga", "trackb", "gp",
-         "out", "vss", "vdd", "tap", "vref", "vp", "h", "vr", "m", "pd"]
+         "out", "vss", "vdd", "tap", "vref", "vp", "h", "vr", "m", "ma", "mr", "pd"]
 LOWER = ["g1", "g2", "g3", "ga", "gab", "gp", "n2", "rb", "x1", "x2", "y1", "y2", "trackb", "hold", "rst", "az", "track"]
 TRACK_PITCH = 0.6
 DEVICE_GAP = 0.7     # diffusion to diffusion, for the implants' 0.38 um spacing

@@ -51,8 +51,10 @@ def test_junction_probes_in_the_noise_bench_match_the_diffusions_on_pd_and_vp():
 
 def test_sr_and_sp_copies_in_the_vref_benches_match_the_switches():
     switches = {line.split()[0]: line.split() for line in elements(ROOT / "cells" / "switches.spice", "switches")}
-    for bench, copies in (("vref.sp", {"xsr": "xsrn", "xsp": "xsp"}),
-                          ("startup.sp", {"xsr_fast": "xsrn", "xsr_slow": "xsrn", "xsp_fast": "xsp", "xsp_slow": "xsp"})):
+    for bench, copies in (("vref.sp", {"xsr1": "xsrn1", "xsr2": "xsrn2", "xsrm": "xsrm", "xsp": "xsp"}),
+                          ("startup.sp", {"xsr1_fast": "xsrn1", "xsr2_fast": "xsrn2", "xsr1_slow": "xsrn1",
+                                          "xsr2_slow": "xsrn2", "xsp_fast": "xsp", "xsp_slow": "xsp"}),
+                          ("quad_startup.sp", {"xsr1": "xsrn1", "xsr2": "xsrn2", "xsp": "xsp"})):
         text = (ROOT / "benches" / bench).read_text().lower()
         for copy, device in copies.items():
             line = re.search(rf"(?m)^{copy} (.*)$", text)[1].split()

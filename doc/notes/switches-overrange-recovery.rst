@@ -1,23 +1,63 @@
 Recovery from an over-range frame
 =================================
 
-A frame whose photocurrent drives the integrator to the supply leaves the next frame with a large input offset at
-ff_hot. ``benches/overrange.sp`` (``signoff sim signoff/channel.toml overrange --corner tt,ss_cold,ff_hot``) runs
-the start-up and trim, a first frame of 300 pA that rails the OTA output after 3 ms, and two frames of 2 pA. At
-ff_hot ``h`` rose from ``vref`` to 0.99 V above it during the rail, and the next frame's offset was -2.69 mV.
-At tt ``h`` rose 28 mV and the offset was +0.07 mV, and at ss_cold +0.21 mV.
+A photocurrent of a few picoamperes takes the integrator to the supply within a 250 ms frame, so a frame at the
+supply is ordinary use, and the frame after it must meet the trimmed-offset row. ``benches/overrange.sp``
+(``signoff sim signoff/channel.toml overrange --corner tt,ss_cold,ff_hot``) runs the start-up and trim, a whole
+250 ms frame on 2 nA in which ``out`` sits at the supply for 249.4 ms, and two frames of 2 pA. The quad bench
+rails slice 3 in the same way.
 
-With ``out`` at the supply, Saux's pfet has its gate and source both at ``vdd`` and leaks into ``h`` below
-threshold, about a nanoampere at ff and 70 C. Within the range of the ramp ``out`` stays at least 0.7 V under the
-supply and the pfet is off. The next auto-zero starts about 1 V away, beyond the aux pair's linear range, and four
-cycles leave ``h`` 20 mV above its settled level.
+Fault
+-----
 
-The circuit was not changed. A longer auto-zero after every frame would change the phase table, and a longer or
-weaker pfet leaks all the same over a 250 ms rail. The frame after next starts within 20 mV and gave -0.25 mV at
-ff_hot, so the channel recovers in one frame. The row ``overrange_recovery`` holds that second frame within
-0.5 mV, and the datasheet states the recovery.
+Saux was one transmission gate from ``out`` to ``h``. With ``out`` at the supply its pfet has gate and source at
+``vdd`` and conducts below threshold, so ``h`` followed ``out``: by 0.54 V at tt and 1.24 V at ff_hot at the end
+of the frame. Four auto-zero cycles settle the aux loop by about three time constants, so the next frame started
+with -2.18 mV at tt and -3.50 mV at ff_hot (+0.20 mV at ss_cold), and the quad's slice 3 read -2.16 and -3.50 mV.
+The bench had held the rail for only 6.5 ms and judged only the second frame, which read -0.16 to -0.26 mV, and
+at the crossing of ff, 1.98 V, 70 C with high passives even that frame missed, with -0.58 mV.
 
-At the crossings (``make crossings``, ``doc/crossings.rst``) the second frame misses at ff, 1.98 V, 70 C with
-high passives, with -0.59 mV. There ``h`` followed ``out`` to 1.52 V and the first frame read -7.9 mV. After the
-charge sharing as Saux closes, ``h`` settles with a time constant of about 1.4 us, so four cycles leave about a
-sixteenth of its error. The case stands in ``signoff/pending``. No change has been tried yet.
+Fix
+---
+
+Saux became a T-switch. Two transmission gates of 2 um in series (``XSan1``, ``XSap1``, ``XSan2``, ``XSap2``)
+keep the on-resistance of the former 1 um gate, and a minimum pfet ``XSam`` on ``ga`` holds their middle node
+``ma`` at ``vref`` while ``az`` is low. The half on ``out`` then leaks into ``ma`` and through the clamp into
+``vref``, and the half on ``h`` has only the clamp's drop across it. The clamp's gate is ``ga`` alone, so it turns
+on only once the nfets are off. Sr is the same circuit from ``vref`` to ``vr``, so ``vr`` still takes the same
+charge and sees the same junctions as ``h``. The two T-switches and their clamps are drawn in the row of
+``switches`` beside the gate drivers, which adds six devices (63 in all) and takes the cell from 17,704 to
+22,106 um2.
+
+The first attempt mended the fault. On the extracted core, with the rest of the channel from its schematics, ``h``
+ends the rail within 0.8 mV of ``vref`` and the first frame after it reads +0.178, +0.214 and +0.030 mV at tt,
+ss_cold and ff_hot (second frame -0.158, -0.145 and -0.197 mV). The phase margins, the leakage, the noise, the
+slope, the trimmed offset and the supply current moved by under 1 % of their limits in the same runs
+(``signoff sim signoff/channel.toml leakage noise stability channel --corner tt,ss_cold,ff_hot``).
+
+Review of the change
+--------------------
+
+The change was read by a reviewer who had no part in it, with the specification, the plan and the new schematic.
+It found the layout not yet redrawn, the Sr copies of the ``vref`` and start-up benches and their test still on
+the old single gate, and the planted fault ``well_to_vss`` no longer applying, all of which were mended in the
+same change and are covered by ``lvs:switches``, the tests and the fault run. On the schematic it found the
+T-switches' junctions putting about 53 fA on each of ``h`` and ``vr`` at ff_hot against 8 fA before, equal on the
+two, and the clamp carrying 12.8 nA into ``vref`` with ``out`` at the supply, which moved ``ma`` by under 5 mV. It
+also found that the ss_cold figure is not set by ``h``: during the rail the photocurrent pulls ``pd`` 0.48 V below
+``vref`` through S2's junction, and the OTA's recovery in the next window leaves about +0.2 mV, as it did before
+the change.
+
+Crossings
+---------
+
+``make crossings`` on the mended core meets the second-frame row at every crossing, -0.18 mV at ff, 1.98 V, 70 C
+with high passives where it had missed. The first frame after the rail misses at ss, 1.98 V, 0 C with -1.15 mV,
+which the old cell had given too (-1.29 mV after its shorter rail). There ``h`` holds within 2.4 mV of ``vref``. The
+OTA slews down from 1.98 V at 0.45 V/us and is still 57 mV above its level when auto-zero starts after the two
+empty cycles, Saux passes that onto ``h``, and four cycles leave ``h`` about 6 mV off. A faster output slew or a
+longer empty phase after a rail would mend it. Neither was tried, and the case stands in ``signoff/pending``.
+
+The same run found the ``vref`` bench without figures at tt, 1.98 V, 0 C, because the bench's copy of Sr left the
+middle node of its two nfets floating while they were off, and the kick transient found no operating point. The
+copy now carries Sr's clamp as well.

@@ -8,8 +8,10 @@ off the input, and a 5-bit pedestal DAC, set at start-up by a successive search 
 decisions with the transistors in the loop, cancels what auto-zero leaves. The pedestal `vp` and the aux pair's
 reference `vr` are sampled onto capacitors before the reset and held through the frame, so the noise of the
 reference and of the ladder is frozen and the double sampling removes it. A buffer drives `vref`, so the charge
-that the switches push into it does not move it while `vp` is held. The OTA and the switches, with their
-capacitors, are drawn, and every channel bench simulates them from their extracted netlists.
+that the switches push into it does not move it while `vp` is held. Saux, which samples the OTA output onto `h`,
+and its copy Sr are T-switches too, so an integrator left at the supply for a whole frame does not pull `h`. The
+OTA and the switches, with their capacitors, are drawn, and every channel bench simulates them from their extracted
+netlists.
 
 The quad serves the four junctions of one detector: four slices, each a channel less the shared bias, on one
 `bias`. The bias makes `vref_raw` once and hands each slice its own 1 uA `ib` and its ladder current `idac` as
@@ -32,7 +34,7 @@ and the four trim searches step together, each on its own comparator.
 | Cell | Function |
 |---|---|
 | `ota` | folded cascode, pfet_01v8_lvt main pair, source-degenerated auxiliary nulling pair, Cc (10 pF) |
-| `switches` | T-switch S1, S2 and S3 in an isolated p-well tied to the middle node; Saux and Sr on `az`; Sp on `track` in an isolated p-well tied to `tap`; Cf, Ch (6 pF), Cr (6 pF) and Cp (4 pF); gate drivers, with break-before-make for S1 and S3 |
+| `switches` | T-switch S1, S2 and S3 in an isolated p-well tied to the middle node; Saux and Sr on `az`, each two transmission gates in series whose middle node a pfet holds at `vref` while `az` is low; Sp on `track` in an isolated p-well tied to `tap`; Cf, Ch (6 pF), Cr (6 pF) and Cp (4 pF); gate drivers, with break-before-make for S1 and S3 |
 | `core` | `ota` and `switches` with the wires between them and the junctions of the switches' wells |
 | `follower` | nfet_01v8_lvt source follower in an isolated p-well, bulk tied to source |
 | `bias` | self-biased beta multiplier with start-up, `vref_raw` with its filter, four 1 uA `ib` sinks from a strong-inversion diode, and four ladder currents `idac` from the beta multiplier's resistor drop and a PNP's base-emitter voltage over generic poly |
@@ -58,74 +60,73 @@ held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` wit
 
 ## Layout
 
-`ota` and `switches` are drawn by `layout/core.py` as two cells, and a top cell `core` places the switches above
-the OTA and joins their shared nets. In `ota` the main pair, the nulling pair, the folding cascodes and the mirror
-load are interdigitated in common centroid with dummies at the row ends, the main pair has its own guard ring, and
-the ten Cc units sit below the rows. The sinks keep 19 fingers each and are drawn in two rows about a middle
-finger, so their centroids agree in x and differ by 1/19 of the row pitch in y. In `switches` S1, S2 and S3 share
-one isolated p-well in deep n-well, Sp has its own, and Cf sits at the corner nearest the `pd` wiring with its
-bottom plate on `out`. The junctions of the two wells, which Magic's extraction leaves out, are kept in
-`cells/core.spice`.
+`ota` and `switches` are drawn by `layout/core.py` as two cells, and a top cell `core` places the switches above the
+OTA and joins their shared nets. In `ota` the main pair, the nulling pair, the folding cascodes and the mirror load
+are interdigitated in common centroid with dummies at the row ends, the main pair has its own guard ring, and the
+ten Cc units sit below the rows. The sinks keep 19 fingers each and are drawn in two rows about a middle finger, so
+their centroids agree in x and differ by 1/19 of the row pitch in y. In `switches` S1, S2 and S3 share one isolated
+p-well in deep n-well, Sp has its own, the T-switches of Saux and Sr sit in the row of gate drivers, and Cf sits at
+the corner nearest the `pd` wiring with its bottom plate on `out`. The junctions of the two wells, which Magic's
+extraction leaves out, are kept in `cells/core.spice`.
 
 `signoff run signoff/core.toml` (SIGNOFF PASS on this tree) finds no DRC error in Magic or KLayout and an LVS
-match for both cells (76 devices in `ota`, 57 in `switches`). The locked leakage row runs on the extracted
+match for both cells (76 devices in `ota`, 63 in `switches`). The locked leakage row runs on the extracted
 `switches` and gives 0.045 fA at tt, 0.0087 fA at ss_cold and 4.19 fA at ff_hot against 50 fA. The planted fault
 `switch_well_no_deep_nwell` draws the T-switch's p-well without its deep n-well and is caught by LVS and by the
-leakage row. `ota` covers 32,530 um2 and `switches` 17,704 um2. The picture `doc/core-layout.png` is made by
+leakage row. `ota` covers 32,530 um2 and `switches` 22,106 um2. The picture `doc/core-layout.png` is made by
 `layout/picture.py`.
 
 ![core layout](doc/core-layout.png)
 
 ## Results
 
-Every figure below is from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone of this tree, at tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). `ota` and `switches` are simulated from their
-extracted netlists (Magic, capacitance only), and `bias`, `vref_buffer`, `trim_dac`, `comparator` and `follower` from their
-schematics with estimated wire loads. The netlist column says which of the two a bench holds: "extracted" where it
-contains the drawn core, "schematic" where it holds only schematic cells. signoff prints "on the schematic" for
-every row of this configuration, because not every cell is drawn. Mismatch rows ran 30 samples (auto-zero offset,
-held `vref`) and 10 samples (trim) at tt.
+Every figure below is from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone of this tree, at tt (1.8
+V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low). `ota` and `switches` are
+simulated from their extracted netlists (Magic, capacitance only), and `bias`, `vref_buffer`, `trim_dac`,
+`comparator` and `follower` from their schematics with estimated wire loads. The netlist column says which of the
+two a bench holds: "extracted" where it contains the drawn core, "schematic" where it holds only schematic cells.
+signoff prints "on the schematic" for every row of this configuration, because not every cell is drawn. Mismatch
+rows ran 30 samples (auto-zero offset, held `vref`) and 10 samples (trim) at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.969 | 1.751 | 2.227 | extracted | met |
-| Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.05 | -1.12 | -1.19 | extracted | met |
-| Offset after trim (mV) | -0.5 to 0.5 | -0.150 | -0.101 | -0.187 | extracted | met (stretch 0.2 met) |
-| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.24 worst | | | extracted | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.45 | | | extracted | met |
-| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0041 | | | extracted | met |
-| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.015 | 0.030 | 0.018 | extracted | met |
+| Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.970 | 1.752 | 2.228 | extracted | met |
+| Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.01 | -1.08 | -1.13 | extracted | met |
+| Offset after trim (mV) | -0.5 to 0.5 | -0.152 | -0.111 | -0.187 | extracted | met (stretch 0.2 met) |
+| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.13 worst | | | extracted | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.47 | | | extracted | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0061 | | | extracted | met |
+| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.016 | 0.024 | 0.018 | extracted | met |
 | Reset-switch leakage (fA) | 50 | 0.045 | 0.0087 | 4.19 | extracted | met |
-| Output noise with double sampling (uV rms) | 300 | 156 | 143 | 232 | extracted | met |
+| Output noise with double sampling (uV rms) | 300 | 156 | 143 | 231 | extracted | met |
 | Phase margin, auto-zero (deg) | 60 | 89.9 | 87.4 | 89.8 | extracted | met |
-| Phase margin, reset (deg) | 60 | 84.5 | 82.5 | 84.3 | extracted | met |
-| Phase margin, integrate (deg) | 60 | 87.8 | 88.1 | 87.6 | extracted | met |
+| Phase margin, reset (deg) | 60 | 84.5 | 82.6 | 84.3 | extracted | met |
+| Phase margin, integrate (deg) | 60 | 87.9 | 88.1 | 87.6 | extracted | met |
 | Phase margin, `vref` buffer (deg) | 60 | 68.4 | 68.3 | 68.8 | schematic | met |
 | `vref` output impedance, 1 Hz to 1 MHz (kOhm) | 3 | 1.97 | 2.32 | 1.72 | schematic | met |
-| Output span (V) | 0.5 | 0.87 | 0.71 | 1.01 | extracted | met |
+| Output span (V) | 0.5 | 0.87 | 0.71 | 1.02 | extracted | met |
 | Supply current (uA) | 40 at tt | 38.6 | | | extracted | met |
 | Bias start-up after a 10 us ramp (us) | 100 | 12.7 | 18.4 | 10.2 | schematic | met |
 | `vref` within 1 mV after a 10 us ramp (us) | 200 | 131 | 153 | 111 | schematic | met |
 | DAC span, code 0 to 31 (mV) | 5.89 to 6.51 | 6.21 | 6.02 | 6.41 | schematic | met |
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
-| Time with S1 and S3 both conducting, whole run (ns) | 0 | 1056 | 1382 | 1111 | extracted | missed, in `signoff/pending` |
+| Time with S1 and S3 both conducting, whole run (ns) | 0 | 998 | 1145 | 980 | extracted | missed, in `signoff/pending` |
 | The same from the release of `rst_n` after the supply ramp (ns) | 0 | 0 | 0 | 0 | extracted | met |
-| Input offset in the frame after one that rails the integrator (mV) | | 0.067 | 0.215 | -2.68 | extracted | |
-| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.159 | -0.134 | -0.246 | extracted | met |
+| Input offset in the first frame after a whole 250 ms frame at the supply (mV) | -0.5 to 0.5 | 0.178 | 0.214 | 0.030 | extracted | met |
+| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.158 | -0.145 | -0.197 | extracted | met |
 | Phase margin of the ladder current's two loops, worse of the two (deg) | 60 | 83.3 | 83.5 | 82.4 | schematic | met |
 | Smaller share of the ladder current in either loop after a supply ramp | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
-| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.059 | -0.042 | -0.068 | extracted | met |
-| Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.235 | model | met |
+| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.060 | -0.043 | -0.071 | extracted | met |
+| Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.236 | model | met |
 
 The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
 and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
 ground. Three sizing and capacitor attempts left it in place (note "Switch overlap during the supply ramp").
 
-After a frame that drives the integrator to the supply, Saux's pfet, which then has no gate drive, lets `h`
-follow `out` by up to 1 V at ff_hot, and four auto-zero cycles cannot bring it back. The next frame starts with
--2.7 mV of input offset at ff_hot, and the one after it is back within the row at the three corners (note
-"Recovery from an over-range frame"), though not at one crossing (below).
+The bench `overrange` holds the integrator at the supply for 249.4 ms of a 250 ms frame on 2 nA. The clamps of
+the Saux and Sr T-switches hold their middle nodes at `vref`, so `h` ends the rail within 0.8 mV of `vref`, and
+the next frame's offset is that of a normal frame (note "Recovery from an over-range frame").
 
 The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
 bench was solved with KLU, its operating points at gmin 1e-16 S did not converge on the extracted `switches` and
@@ -140,12 +141,12 @@ that .noise cannot give, each printed by the noise bench:
 | follower | 67 | 63 | 74 |
 | bias | 52 | 51 | 67 |
 | `vref` buffer and the slice's mirror | 15 | 15 | 19 |
-| trim DAC, comparator, switches and the core's well junctions | under 0.2 | under 0.1 | under 0.2 |
+| trim DAC, comparator, switches and the core's well junctions | under 0.3 | under 0.4 | under 0.2 |
 | all devices in .noise | 142 | 129 | 166 |
 | kT/C of the next stage's two samples on 2 pF | 64 | 61 | 69 |
 | shot noise of the zero-bias diffusion on `pd` (S2) | 11 | 2 | 135 |
 | shot noise of the zero-bias diffusion on `vp` (Sp), through Cp's relaxation | 5 | 1 | 56 |
-| total | 156 | 143 | 232 |
+| total | 156 | 143 | 231 |
 
 The bias term grew from 33 uV at tt when the slices' currents moved from copies of `pgate` to sinks that copy a
 strong-inversion diode, whose own flicker noise gives 34 uV (note "Reference sinks of the shared bias").
@@ -158,54 +159,55 @@ quad was added, which took a sample from 2 minutes to 10 s (note "Offset bench p
 ### Quad
 
 `signoff run signoff/quad.toml` holds the quad to the specification's rows for each of its channels, the worst of
-the four, on the same corners and netlists. Its bench `quad` runs the supply ramp, the start-up and the trim of
-the four slices with `quad_control` in the loop, then a first frame in which all four integrate 2 pA for the gain,
-after which slice 1 ramps at least 0.5 V on 300 pA and slice 3 rails on 2 nA, and a second frame in which the quiet
-slices 0 and 2 are read again. The offset row takes all four slices in the first frame and slices 0 to 2 in the
-second, which follows slice 1's full-scale ramp. The quad's own `offset` bench opens a window right after slice 3
-has railed and its `h` has been taken near the supply, under 10 mismatch samples in which every slice has its own
-draws. `vref` is read against each slice's own `vss`, which holds Cp, Cr and Ch (note "Held sample against the
-slice's own ground"). The quad benches run with the KLU solver, which takes the quad bench from 16.3 to 9.4 minutes
-at tt with the same figures.
+the four, on the same corners and netlists. Its bench `quad` runs the supply ramp, the start-up and the trim of the
+four slices with `quad_control` in the loop, then a first frame in which all four integrate 2 pA for the gain, after
+which slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA for the rest of the 250 ms frame (245.4 ms at
+the supply) and slices 0 and 2 sit in the dark, and a second frame in which the quiet slices 0 and 2 are read again.
+The offset row takes all four slices in the first frame and slices 0 to 2 in the second, which follows slice 1's
+full-scale ramp, and slice 3's own row reads it in the second frame. The quad's own `offset` bench opens a window
+right after slice 3 has railed, under 10 mismatch samples in which every slice has its own draws. `vref` is read
+against each slice's own `vss`, which holds Cp, Cr and Ch (note "Held sample against the slice's own ground"). The
+quad benches run with the KLU solver, which took the quad bench from 16.3 to 9.4 minutes at tt with the same figures
+when its first frame was 6 ms long.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Integration gain at 2 pA, lowest and highest of four (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.966, 1.966 | 1.748, 1.748 | 2.224, 2.224 | extracted | met |
-| Offset after trim, worst of four (mV) | 0.5 | 0.170 | 0.148 | 0.204 | extracted | met (stretch 0.2 missed at ff_hot) |
+| Integration gain at 2 pA, lowest and highest of four (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.966, 1.966 | 1.749, 1.749 | 2.225, 2.225 | extracted | met |
+| Offset after trim, worst of four (mV) | 0.5 | 0.173 | 0.160 | 0.205 | extracted | met (stretch 0.2 missed at ff_hot) |
 | Supply current during integration, divided by four (uA) | 40 at tt | 35.2 | | | extracted | met |
-| Change of a quiet slice's offset from the first frame to the second (mV) | 0.05 | 0.0014 | 0.0012 | 0.0002 | extracted | met |
-| Change of a quiet slice's held pedestal against its `vref` (mV) | 0.05 | 0.0001 | 0.0001 | 0.0001 | extracted | met |
+| Change of a quiet slice's offset from the first frame to the second (mV) | 0.05 | 0.0005 | 0.0007 | 0.0003 | extracted | met |
+| Change of a quiet slice's held pedestal against its `vref` (mV) | 0.05 | 0.0001 | 0.0001 | 0.0005 | extracted | met |
 | Swing of the ramping slice before the second frame (V) | at least 0.5 | 0.60 | 0.54 | 0.68 | extracted | met |
-| `vref` at the first trim decision, worst slice (mV) | 1 | 0.0048 | 0.0119 | 0.0013 | extracted | met |
-| `vref` movement during a trial, worst slice (mV) | 0.05 | 0.020 | 0.029 | 0.032 | extracted | met |
-| `vref` when Sp opens against 1 ms later after a rail, worst slice of 10 samples (mV) | 0.1 | 0.029 | | | extracted | met |
-| Slice currents within 5 % after a 10 us ramp (us) | 100 | 12.2 | 17.7 | 9.7 | schematic | met |
+| `vref` at the first trim decision, worst slice (mV) | 1 | 0.0049 | 0.0121 | 0.0015 | extracted | met |
+| `vref` movement during a trial, worst slice (mV) | 0.05 | 0.020 | 0.024 | 0.032 | extracted | met |
+| `vref` when Sp opens against 1 ms later after a rail, worst slice of 10 samples (mV) | 0.1 | 0.0061 | | | extracted | met |
+| Slice currents within 5 % after a 10 us ramp (us) | 100 | 12.7 | 18.0 | 9.7 | schematic | met |
 | Every `vref` within 1 mV after a 10 us ramp (us) | 200 | 131 | 152 | 110 | schematic | met |
 | Smaller share of the ladder current in either loop | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
-| Offset in the frame after a rail, railing slice (mV) | | 0.155 | 0.227 | -1.12 | extracted | |
+| Offset in the first frame after a whole frame at the supply, railing slice (mV) | -0.5 to 0.5 | 0.176 | 0.222 | 0.030 | extracted | met |
 | Trim codes | | 15 each | 15 each | 15 each | extracted | |
 
-The offset after auto-zero of the quiet slices in the window after the rail lies from -0.23 to 0.37 mV over the 10
-samples, and slice 3's own lies from -3.7 to -3.0 mV, which is the recovery from an over-range frame in its first
-window. The logic bench and the reset test at four channels count 0 failures and 0 unknown outputs, and
-`quad_control` routes with the slacks given under Trim logic. The slices are identical at the corners, so the
-crosstalk rows show only the systematic part of a neighbour's kicks, and the mismatch bench the random part of the
-held sample. The rails between the slices are estimates (0.5 Ohm a slice pitch), and the substrate is not
-modelled.
+The offset after auto-zero in the window after the rail lies from -0.25 to 0.35 mV for the quiet slices and from
+0.19 to 0.55 mV for slice 3 over the 10 samples. The logic bench and the reset test at four channels count 0
+failures and 0 unknown outputs, and `quad_control` routes with the slacks given under Trim logic. The slices are
+identical at the corners, so the crosstalk rows show only the systematic part of a neighbour's kicks, and the
+mismatch bench the random part of the held sample. The rails between the slices are estimates (0.5 Ohm a slice
+pitch), and the substrate is not modelled.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench and the channel bench at six crossings of process, supply,
-temperature and passives, outside CI, and writes every figure to `doc/crossings.rst` (17 minutes on 8 cores with
-the shared bias and the slice's `vref` buffer). On the drawn core every row holds at every crossing, except the
-switch overlap during the supply ramp (978 to 1384 ns), as at the corners, and the two rows that the specification
-states at the typical corner only: the typical gain (1.75 to 2.23 V/s at the ss and ff crossings, 1.967 and 1.969
-V/s at the two tt crossings) and the supply current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 and 37.9 uA at
-the tt crossings of 1.62 V, 70 C and 1.98 V, 0 C). The recovery from an over-range frame misses its row at ff,
-1.98 V, 70 C with high passives. There the first frame after the rail starts with -7.8 mV of input offset and the
-second with -0.58 mV, against 0.5 mV, which stands in `signoff/pending`. Two cases failed on the way and were
-mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended by wider Saux and
-Sr, now 83.7) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
+temperature and passives, outside CI, and writes every figure to `doc/crossings.rst` (11 minutes on 8 cores). On the
+drawn core every row holds at every crossing, except the switch overlap during the supply ramp (852 to 1410 ns), as
+at the corners, and the two rows that the specification states at the typical corner only: the typical gain (1.75 to
+2.23 V/s at the ss and ff crossings, 1.968 and 1.970 V/s at the two tt crossings) and the supply current (up to 46.8
+uA at ff, 1.62 V, 70 C, and 40.1 and 37.9 uA at the tt crossings of 1.62 V, 70 C and 1.98 V, 0 C). The first frame
+after a whole frame at the supply misses its row at ss, 1.98 V, 0 C with -1.15 mV, against 0.5 mV, and the frame
+after it reads -0.21 mV. There `h` holds within 2.4 mV of `vref`, but the OTA slews down from the supply at 0.45
+V/us and is still 57 mV high when auto-zero starts after the two empty cycles, and four cycles leave `h` about 6 mV
+off. The case stands in `signoff/pending`. The other crossings read -0.41 to 0.21 mV in that frame. Two cases failed
+on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended by
+wider Saux and Sr, now 83.6) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
 
 ### Model
 
@@ -220,17 +222,17 @@ and 10 ms of its own transistor frame at 2 pA, and prints the slope difference w
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| slope against 1/C (%) | -0.81 | -0.84 | -0.79 |
-| output drift from leakage over 250 ms (uV) | 0.35 | 0.22 | -0.85 |
-| input offset after trim, end of a dark frame (mV) | -0.173 | -0.149 | -0.004 |
+| slope against 1/C (%) | -0.77 | -0.80 | -0.74 |
+| output drift from leakage over 250 ms (uV) | 0.28 | 0.18 | -0.83 |
+| input offset after trim, end of a dark frame (mV) | -0.173 | -0.150 | -0.004 |
 | output noise (uV rms) | 157.2 | 143.0 | 242.9 |
 
-The model's noise leaves out the noise bench's bias and `vref` buffer terms. The planted fault `follower_bulk_to_vss` ties
-the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the
-fault runs of `signoff run signoff/channel.toml`, outside
-the rows `model_gain_typical` and `model_gain`. `make records` writes the model's full-frame records at tt into
-`doc/records.rst`: the output stays within 0.062 mV of a straight line from 0.2 to 2 pA and leaves its span from
-5 pA up, and 20,000 seeded frames give 158.7 uV rms against the model's 157.2 uV.
+The model's noise leaves out the noise bench's bias and `vref` buffer terms. The planted fault
+`follower_bulk_to_vss` ties the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.498
+V/s at ss_cold in the fault runs of `signoff run signoff/channel.toml`, outside the rows `model_gain_typical` and
+`model_gain`. `make records` writes the model's full-frame records at tt into `doc/records.rst`: the output stays
+within 0.062 mV of a straight line from 0.2 to 2 pA and leaves its span from 5 pA up, and 20,000 seeded frames give
+158.7 uV rms against the model's 157.2 uV.
 
 ### Trim logic
 
@@ -252,12 +254,12 @@ gives 1581 failures, and `shared_decision`, every slice's search reading slice 0
 channels.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
-148 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC
-and at ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.517 ns (the 10 ns bound on
-`rst_n`), the worst hold slack 0.168 ns at the fast corner, and the detailed router leaves no violation. The
-block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die. `sh flow/run.sh quad_control` takes the four-slice
-top into `build/flow_quad` the same way (98 s in the same run): 8.502 ns of setup slack, 0.150 ns of hold slack, no route violation, and
-287 cells, 3,343 um2 of them, in a 7,240 um2 die.
+148 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at
+ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.517 ns (the 10
+ns bound on `rst_n`), the worst hold slack 0.168 ns at the fast corner, and the detailed router leaves no violation.
+The block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die. `sh flow/run.sh quad_control` takes the four-slice
+top into `build/flow_quad` the same way (98 s in the same run): 8.502 ns of setup slack, 0.150 ns of hold slack, no
+route violation, and 287 cells, 3,343 um2 of them, in a 7,240 um2 die.
 
 Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
 `doc/datasheet.rst`, holds the pins, the operation, every figure with its source, and the plots.
