@@ -10,7 +10,7 @@ XS3 m g3 vref m sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 XSan1 out ga ma vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two halves in series at twice the width keep Ron times Ch of a single 1 um gate, whose body effect at 1.62 V and 0 C set the auto-zero loop's margin
 XSap1 out gab ma vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts when ma sits above vdd - vth(n)
 XSan2 ma ga h vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSan1
-XSap2 ma gab h vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSap1; its junction leakage into h cancels the nfet's
+XSap2 ma gab h vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSap1; its junctions on h are copied on vr, so the aux pair sees their leakage alike
 XSam ma ga vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; on ga alone it turns on only after the nfets are off, and a weak clamp keeps ma far enough from the rails
 
 * aux reference switch, a copy of saux on the same gates

@@ -730,7 +730,7 @@ The model's noise leaves out the bias and ``vref`` buffer terms of the noise ben
 and follower terms (120 and 77 uV at tt) read above the noise bench's (112 and 67 uV), so its total lies from 0.2 %
 below to 5 % above the transistor estimate. Its offset leaves out the comparator's offset and the kicks of ``vref``
 during evaluation, and is not compared with the transistors. The planted fault ``follower_bulk_to_vss`` ties the
-follower's bulk to ``vss``, which lowers the model's gain to 1.686 V/s at tt and 1.498 V/s at ss_cold in the fault
+follower's bulk to ``vss``, which lowers the model's gain to 1.687 V/s at tt and 1.499 V/s at ss_cold in the fault
 runs of ``signoff run signoff/channel.toml``, outside the rows ``model_gain_typical`` and ``model_gain``.
 
 The records too long for the transistors come from the model at tt (``make records``, page ``doc/records.rst``).

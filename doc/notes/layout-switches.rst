@@ -31,7 +31,7 @@ Magic reported licon.1 and licon.8 at every gate contact. ``mos()`` puts the 0.1
 Finger count and width
 ----------------------
 
-S1 and S2 were first drawn as one two-finger row sharing ``m``. Two gate contacts 0.44 um apart leave 0.11 um between their li pads and 0.12 um between their met1 pads, which fails li.3 and met1.2. With single fingers, S1 and S2 at 2 um and S3 at 1 um still failed met1.2, because the contact strip that ``mos()`` draws over a 1 um or 2 um diffusion reaches 0.135 um or 0.125 um from the gate pad below it. S1 and S2 are therefore four parallel fingers of 0.5 um each and S3 two, which LVS merges into the schematic's 2 um and 1 um devices. Saux and Sr, widened to 1 um for the auto-zero loop's phase margin at low supply, are drawn the same way as two fingers of 0.5 um.
+S1 and S2 were first drawn as one two-finger row sharing ``m``. Two gate contacts 0.44 um apart leave 0.11 um between their li pads and 0.12 um between their met1 pads, which fails li.3 and met1.2. With single fingers, S1 and S2 at 2 um and S3 at 1 um still failed met1.2, because the contact strip that ``mos()`` draws over a 1 um or 2 um diffusion reaches 0.135 um or 0.125 um from the gate pad below it. S1 and S2 are therefore four parallel fingers of 0.5 um each and S3 two, which LVS merges into the schematic's 2 um and 1 um devices. The halves of the Saux and Sr T-switches, 2 um each, are drawn the same way as four fingers of 0.5 um.
 
 Feedback capacitor top plate
 ----------------------------

@@ -30,7 +30,7 @@ charge and sees the same junctions as ``h``. The two T-switches and their clamps
 22,106 um2.
 
 The first attempt mended the fault. On the extracted core, with the rest of the channel from its schematics, ``h``
-ends the rail within 0.8 mV of ``vref`` and the first frame after it reads +0.178, +0.214 and +0.030 mV at tt,
+ends the rail within 0.9 mV of ``vref`` and the first frame after it reads +0.178, +0.214 and +0.030 mV at tt,
 ss_cold and ff_hot (second frame -0.158, -0.145 and -0.197 mV). The phase margins, the leakage, the noise, the
 slope, the trimmed offset and the supply current moved by under 1 % of their limits in the same runs
 (``signoff sim signoff/channel.toml leakage noise stability channel --corner tt,ss_cold,ff_hot``).

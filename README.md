@@ -125,7 +125,7 @@ and `g1` and `g3` both follow half the supply, above the row's level of `vref` +
 ground. Three sizing and capacitor attempts left it in place (note "Switch overlap during the supply ramp").
 
 The bench `overrange` holds the integrator at the supply for 249.4 ms of a 250 ms frame on 2 nA. The clamps of
-the Saux and Sr T-switches hold their middle nodes at `vref`, so `h` ends the rail within 0.8 mV of `vref`, and
+the Saux and Sr T-switches hold their middle nodes at `vref`, so `h` ends the rail within 0.9 mV of `vref`, and
 the next frame's offset is that of a normal frame (note "Recovery from an over-range frame").
 
 The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
@@ -228,7 +228,7 @@ and 10 ms of its own transistor frame at 2 pA, and prints the slope difference w
 | output noise (uV rms) | 157.2 | 143.0 | 242.9 |
 
 The model's noise leaves out the noise bench's bias and `vref` buffer terms. The planted fault
-`follower_bulk_to_vss` ties the follower's bulk to `vss`, which lowers the model's gain to 1.686 V/s at tt and 1.498
+`follower_bulk_to_vss` ties the follower's bulk to `vss`, which lowers the model's gain to 1.687 V/s at tt and 1.499
 V/s at ss_cold in the fault runs of `signoff run signoff/channel.toml`, outside the rows `model_gain_typical` and
 `model_gain`. `make records` writes the model's full-frame records at tt into `doc/records.rst`: the output stays
 within 0.062 mV of a straight line from 0.2 to 2 pA and leaves its span from 5 pA up, and 20,000 seeded frames give
@@ -275,12 +275,13 @@ Every row that is missed stands in `signoff/pending` with its figures and reason
     make plots      # the datasheet's plots, from the benches at tt and the two layouts, into doc/
     make test       # tests, then signoff run on every configuration in signoff/, the quad beside the others, then signoff/pending
 
-`signoff sim signoff/quad.toml quad --corner tt` runs the quad bench alone (about 9.5 minutes on one core).
+`signoff sim signoff/quad.toml quad --corner tt` runs the quad bench alone (12.5 minutes at tt with two other runs beside it
+on this machine).
 
 Each installs what it needs that is missing from the machine. The continuous-integration entry is `.ci/run`. Its
-run on a clean clone of this tree with an empty HOME took 24 minutes 13 s of wall time and 160 minutes of CPU time
+run on a clean clone of this tree with an empty HOME took 24 minutes 7 s of wall time and 158 minutes of CPU time
 on 8 cores, and ended with SIGNOFF OPEN for `channel` (only the row in `signoff/pending` missed) and SIGNOFF PASS
-for `core` and `quad`. The three quad bench runs are the longest, about 10 minutes each, so the other
+for `core` and `quad`. The three quad bench runs are the longest, about 15 minutes each in that run, so the other
 configurations run beside the quad at a lower priority. The same bench took up to 40 % longer at one time of the
 day than at another on this machine, so the margin to 30 minutes is small.
 
