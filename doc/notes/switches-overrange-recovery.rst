@@ -32,8 +32,8 @@ charge and sees the same junctions as ``h``. The two T-switches and their clamps
 The first attempt mended the fault. On the extracted core, with the rest of the channel from its schematics, ``h``
 ends the rail within 0.9 mV of ``vref`` and the first frame after it reads +0.178, +0.214 and +0.030 mV at tt,
 ss_cold and ff_hot (second frame -0.158, -0.145 and -0.197 mV). The phase margins, the leakage, the noise, the
-slope, the trimmed offset and the supply current moved by under 1 % of their limits in the same runs
-(``signoff sim signoff/channel.toml leakage noise stability channel --corner tt,ss_cold,ff_hot``).
+slope, the trimmed offset and the supply current moved by at most 2 % of their limits (the trimmed offset at
+ss_cold, from -0.101 to -0.111 mV) in the clean-clone run of ``.ci/run``.
 
 Review of the change
 --------------------
@@ -46,7 +46,10 @@ T-switches' junctions putting about 53 fA on each of ``h`` and ``vr`` at ff_hot 
 two, and the clamp carrying 12.8 nA into ``vref`` with ``out`` at the supply, which moved ``ma`` by under 5 mV. It
 also found that the ss_cold figure is not set by ``h``: during the rail the photocurrent pulls ``pd`` 0.48 V below
 ``vref`` through S2's junction, and the OTA's recovery in the next window leaves about +0.2 mV, as it did before
-the change.
+the change. The waveforms of the tt run show the same: ``pd`` sits 0.45 V below ``vref`` through the rail
+while ``h`` stays within 0.75 mV of it, ``out`` is back within 2 mV of ``vref`` at the end of the empty phase,
+and ``h`` dips 6.9 mV during auto-zero and ends 2.4 mV low. The frame then reads +0.178 mV, 0.33 mV above the
+-0.152 mV of a frame that follows a 0.5 V ramp.
 
 Crossings
 ---------
