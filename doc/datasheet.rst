@@ -288,14 +288,14 @@ The corners are those of the specification:
      - -1.13
      - extracted
      - ``channel``
-   * - Input offset after the start-up trim (mV)
+   * - Input offset after the start-up trim, in a 2 pA frame after a 0.5 V frame (mV)
      - -0.5 to 0.5 (stretch -0.2 to 0.2)
      - -0.152
      - -0.111
      - -0.187
      - extracted
      - ``channel``
-   * - Input offset after trim, worst of 10 mismatch samples (mV)
+   * - Input offset after trim, in the dark frame that follows it, worst of 10 mismatch samples (mV)
      - -0.5 to 0.5
      - -0.13
      -
@@ -421,7 +421,7 @@ The corners are those of the specification:
      - -3.29
      - schematic
      - ``dac``
-   * - Input offset in the first frame after a whole 250 ms frame at the supply (mV)
+   * - Input offset in the first frame after 249.4 ms of a 250 ms frame at the supply (mV)
      - -0.5 to 0.5
      - 0.178
      - 0.214
@@ -558,8 +558,9 @@ and the trim of the four slices with ``quad_control`` in the loop. In its first 
 rails on 2 nA for the rest of the 250 ms frame (245.4 ms at the supply), and slices 0 and 2 sit in the dark. The
 second frame reads the quiet slices 0 and 2 again and slice 3 after its rail. The offset row takes all four slices
 in the first frame and slices 0 to 2 in the second, which follows slice 1's full-scale ramp. The quad's ``offset``
-bench opens a window right after slice 3 has railed, under 10 mismatch samples in which each slice has its own
-draws. ``vref`` is read against each slice's own
+bench opens a window right after slice 3 has railed (20 nA from 311 us ramps Cf at 20 mV/us, so it reaches the
+supply near 366 us, about 34 us before the window at 400 us), under 10 mismatch samples in which each slice has
+its own draws. ``vref`` is read against each slice's own
 ``vss``, on which Cp, Cr and Ch hold their samples. The crosstalk, swing and ``vref`` rows are the project's own.
 
 .. list-table:: Figures of the quad
@@ -580,7 +581,8 @@ draws. ``vref`` is read against each slice's own
      - 2.225, 2.225
      - extracted
      - ``quad``
-   * - Input offset after the start-up trim, worst of four (mV)
+   * - Input offset after the start-up trim, worst of four in the 2 pA frame after the trim and of slices 0 to 2
+       in the frame after it (mV)
      - 0.5 (stretch 0.2)
      - 0.173
      - 0.160
@@ -650,7 +652,7 @@ draws. ``vref`` is read against each slice's own
      - 110
      - schematic
      - ``startup``
-   * - Input offset in the second frame, the slice that railed for the whole first (mV)
+   * - Input offset in the second frame, the slice that sat at the supply for 245.4 ms of the first (mV)
      - -0.5 to 0.5
      - 0.176
      - 0.222
@@ -665,9 +667,9 @@ draws. ``vref`` is read against each slice's own
      - extracted
      - ``quad``
 
-The offset after auto-zero in the window after the rail lies from -0.25 to 0.35 mV for the quiet slices and from
-0.19 to 0.55 mV for slice 3 over the 10 samples. At the corners the four slices are identical, so the crosstalk rows
-show the systematic part of a neighbour's kicks and the mismatch bench the random part of the held sample.
+The offset after auto-zero in the window after that 34 us rail lies from -0.25 to 0.35 mV for the quiet slices and
+from 0.19 to 0.55 mV for slice 3 over the 10 samples. At the corners the four slices are identical, so the crosstalk
+rows show the systematic part of a neighbour's kicks and the mismatch bench the random part of the held sample.
 
 Model
 -----
@@ -844,9 +846,9 @@ and 980 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in 
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
 A frame whose photocurrent drives the integrator to the supply gives no reading. The frame after it meets the
-offset row: after a whole 250 ms frame at the supply the next frame reads 0.178, 0.214 and 0.030 mV at tt,
-ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads 0.176, 0.222 and 0.030 mV while
-its neighbours' offsets move by under 0.001 mV (bench ``quad``).
+offset row: after 249.4 ms of a 250 ms frame at the supply the next frame reads 0.178, 0.214 and 0.030 mV at tt,
+ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads 0.176, 0.222 and 0.030 mV after
+245.4 ms at the supply while its neighbours' offsets move by under 0.001 mV (bench ``quad``).
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower
@@ -860,6 +862,6 @@ At the six crossings of process, supply, temperature and passives that ``make cr
 (``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp, the two rows that the
 specification states at tt only, the typical gain (1.75 to 2.23 V/s at the slow and fast crossings) and the supply
 current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 uA at tt, 1.62 V, 70 C), and the offset in the first frame
-after a whole frame at the supply at ss, 1.98 V, 0 C. There the OTA slews down from 1.98 V at 0.45 V/us and is still
+after 249.2 ms at the supply at ss, 1.98 V, 0 C. There the OTA slews down from 1.98 V at 0.45 V/us and is still
 57 mV high when auto-zero starts, which leaves that frame at -1.15 mV against 0.5 mV, and the frame after it at
 -0.21 mV. The case stands in ``signoff/pending``.

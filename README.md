@@ -92,8 +92,8 @@ rows ran 30 samples (auto-zero offset, held `vref`) and 10 samples (trim) at tt.
 |---|---|---|---|---|---|---|
 | Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.970 | 1.752 | 2.228 | extracted | met |
 | Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.01 | -1.08 | -1.13 | extracted | met |
-| Offset after trim (mV) | -0.5 to 0.5 | -0.152 | -0.111 | -0.187 | extracted | met (stretch 0.2 met) |
-| Offset after trim, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.13 worst | | | extracted | met |
+| Offset after trim, in a 2 pA frame after a 0.5 V frame (mV) | -0.5 to 0.5 | -0.152 | -0.111 | -0.187 | extracted | met (stretch 0.2 met) |
+| Offset after trim, in the dark frame that follows it, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.13 worst | | | extracted | met |
 | Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.47 | | | extracted | met |
 | `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0061 | | | extracted | met |
 | `vref` movement during a trial, worst of five (mV) | 0.05 | 0.016 | 0.024 | 0.018 | extracted | met |
@@ -112,7 +112,7 @@ rows ran 30 samples (auto-zero offset, held `vref`) and 10 samples (trim) at tt.
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
 | Time with S1 and S3 both conducting, whole run (ns) | 0 | 998 | 1145 | 980 | extracted | missed, in `signoff/pending` |
 | The same from the release of `rst_n` after the supply ramp (ns) | 0 | 0 | 0 | 0 | extracted | met |
-| Input offset in the first frame after a whole 250 ms frame at the supply (mV) | -0.5 to 0.5 | 0.178 | 0.214 | 0.030 | extracted | met |
+| Input offset in the first frame after 249.4 ms of a 250 ms frame at the supply (mV) | -0.5 to 0.5 | 0.178 | 0.214 | 0.030 | extracted | met |
 | Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.158 | -0.145 | -0.197 | extracted | met |
 | Phase margin of the ladder current's two loops, worse of the two (deg) | 60 | 83.3 | 83.5 | 82.4 | schematic | met |
 | Smaller share of the ladder current in either loop after a supply ramp | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
@@ -165,7 +165,8 @@ which slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA for the rest
 the supply) and slices 0 and 2 sit in the dark, and a second frame in which the quiet slices 0 and 2 are read again.
 The offset row takes all four slices in the first frame and slices 0 to 2 in the second, which follows slice 1's
 full-scale ramp, and slice 3's own row reads it in the second frame. The quad's own `offset` bench opens a window
-right after slice 3 has railed, under 10 mismatch samples in which every slice has its own draws. `vref` is read
+right after slice 3 has railed (20 nA from 311 us ramps Cf at 20 mV/us, so it reaches the supply near 366 us, about
+34 us before the window at 400 us), under 10 mismatch samples in which every slice has its own draws. `vref` is read
 against each slice's own `vss`, which holds Cp, Cr and Ch (note "Held sample against the slice's own ground"). The
 quad benches run with the KLU solver, which took the quad bench from 16.3 to 9.4 minutes at tt with the same figures
 when its first frame was 6 ms long.
@@ -173,7 +174,7 @@ when its first frame was 6 ms long.
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Integration gain at 2 pA, lowest and highest of four (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.966, 1.966 | 1.749, 1.749 | 2.225, 2.225 | extracted | met |
-| Offset after trim, worst of four (mV) | 0.5 | 0.173 | 0.160 | 0.205 | extracted | met (stretch 0.2 missed at ff_hot) |
+| Offset after trim, worst of four in the 2 pA frame after the trim and of slices 0 to 2 in the frame after it (mV) | 0.5 | 0.173 | 0.160 | 0.205 | extracted | met (stretch 0.2 missed at ff_hot) |
 | Supply current during integration, divided by four (uA) | 40 at tt | 35.2 | | | extracted | met |
 | Change of a quiet slice's offset from the first frame to the second (mV) | 0.05 | 0.0005 | 0.0007 | 0.0003 | extracted | met |
 | Change of a quiet slice's held pedestal against its `vref` (mV) | 0.05 | 0.0001 | 0.0001 | 0.0005 | extracted | met |
@@ -184,11 +185,11 @@ when its first frame was 6 ms long.
 | Slice currents within 5 % after a 10 us ramp (us) | 100 | 12.7 | 18.0 | 9.7 | schematic | met |
 | Every `vref` within 1 mV after a 10 us ramp (us) | 200 | 131 | 152 | 110 | schematic | met |
 | Smaller share of the ladder current in either loop | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
-| Offset in the first frame after a whole frame at the supply, railing slice (mV) | -0.5 to 0.5 | 0.176 | 0.222 | 0.030 | extracted | met |
+| Offset in the first frame after 245.4 ms at the supply, railing slice (mV) | -0.5 to 0.5 | 0.176 | 0.222 | 0.030 | extracted | met |
 | Trim codes | | 15 each | 15 each | 15 each | extracted | |
 
-The offset after auto-zero in the window after the rail lies from -0.25 to 0.35 mV for the quiet slices and from
-0.19 to 0.55 mV for slice 3 over the 10 samples. The logic bench and the reset test at four channels count 0
+The offset after auto-zero in the window after that 34 us rail lies from -0.25 to 0.35 mV for the quiet slices and
+from 0.19 to 0.55 mV for slice 3 over the 10 samples. The logic bench and the reset test at four channels count 0
 failures and 0 unknown outputs, and `quad_control` routes with the slacks given under Trim logic. The slices are
 identical at the corners, so the crosstalk rows show only the systematic part of a neighbour's kicks, and the
 mismatch bench the random part of the held sample. The rails between the slices are estimates (0.5 Ohm a slice
@@ -202,7 +203,7 @@ drawn core every row holds at every crossing, except the switch overlap during t
 at the corners, and the two rows that the specification states at the typical corner only: the typical gain (1.75 to
 2.23 V/s at the ss and ff crossings, 1.968 and 1.970 V/s at the two tt crossings) and the supply current (up to 46.8
 uA at ff, 1.62 V, 70 C, and 40.1 and 37.9 uA at the tt crossings of 1.62 V, 70 C and 1.98 V, 0 C). The first frame
-after a whole frame at the supply misses its row at ss, 1.98 V, 0 C with -1.15 mV, against 0.5 mV, and the frame
+after 249.2 ms at the supply misses its row at ss, 1.98 V, 0 C with -1.15 mV, against 0.5 mV, and the frame
 after it reads -0.21 mV. There `h` holds within 2.4 mV of `vref`, but the OTA slews down from the supply at 0.45
 V/us and is still 57 mV high when auto-zero starts after the two empty cycles, and four cycles leave `h` about 6 mV
 off. The case stands in `signoff/pending`. The other crossings read -0.41 to 0.21 mV in that frame. Two cases failed
