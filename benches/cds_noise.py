@@ -68,7 +68,8 @@ def device_totals(vectors):
 def block_of(name, top):
     """The block that a device belongs to: the instance after top, or the one after the slice and the core.
 
-    A device placed in the core itself, such as a well junction of the switches, counts as the core's.
+    A device placed in the slice or the core itself counts as that level's, so the well junctions of the
+    switches, which sit beside the core instance, count as the slice's.
     """
     path = name.split(".")
     if top not in path:

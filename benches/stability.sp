@@ -14,7 +14,7 @@ Xdac vdd vss vref idac d0 d1 d2 d3 d4 az tap trim_dac
 Xcomparator vdd vss integ h cmp_clk q comparator
 Xfollower vdd vss integ out ib_fol follower
 Cwire_pd pd vss 10f
-Cwire_out integ vss 20f
+Cwire_integ integ vss 20f
 Cwire_h h vss 10f
 Cwire_vr vr vss 10f
 Cwire_vp vp vss 10f

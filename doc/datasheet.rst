@@ -503,7 +503,7 @@ levels, weighted by the double sampling 4 sin^2(pi f T) with T = 250 ms, plus th
      - 15
      - 15
      - 19
-   * - trim DAC, comparator, switches and the core's well junctions
+   * - trim DAC, comparator, switches and the switches' well junctions
      - under 0.3
      - under 0.4
      - under 0.2
@@ -831,7 +831,9 @@ load are interdigitated in common centroid with dummies at the row ends, the mai
 the ten Cc units sit below the rows. In ``switches`` S1, S2 and S3 share one isolated p-well in deep n-well, Sp has
 its own, the T-switches of Saux and Sr sit in the row of gate drivers, and Cf sits at the corner nearest the ``pd``
 wiring with its bottom plate on the OTA output. ``signoff run signoff/core.toml`` finds no DRC error in Magic or
-KLayout and an LVS match for both cells. ``ota`` covers 32,530 um2 and ``switches`` 22,106 um2.
+KLayout and an LVS match for ``ota``, ``switches`` and the top cell ``core``. ``ota`` covers 32,530 um2,
+``switches`` 22,106 um2 and ``core`` 78,533 um2. The wells' junctions, which the extraction leaves out, and the
+estimates of the top-level wiring are placed beside the core instance in the slice.
 
 .. image:: core-layout.png
    :alt: the drawn core, switches above the OTA

@@ -339,3 +339,22 @@ were worked on the specification, the plan and draft netlists of the quad, with 
      - Cannot be run as planned
      - Slice 1 ramps on 300 pA, and the bench prints its swing before the second frame.
      - ``quad`` (row ``ramped_swing``, at least 0.5 V at every corner)
+
+Checks of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The top cell ``core`` was never checked, and its schematic held nine modelling devices that the drawn cell
+       lacks.
+     - Fails a check
+     - They sit beside the core instance in the slice.
+     - ``lvs`` and ``drc`` of ``core`` in ``signoff/core.toml``

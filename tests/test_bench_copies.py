@@ -17,12 +17,25 @@ def test_opened_channel_is_the_channel_with_its_ota_output_apart():
     ports = dict(zip("vdd vss pd out tap vref h az hold rst track ib".split(),
                      "vdd vss pd integ tap vref h az hold rst track ib_ota".split()))
     renamed = [" ".join(ports.get(word, word) for word in line.split()) for line in core]
-    renamed = [line.replace(" integ ib_ota ota", " ota_out ib_ota ota").replace("cwire_out integ", "cwire_out integ")
-               for line in renamed]
-    slice_ = [line for line in elements(ROOT / "cells" / "slice.spice", "slice") if not line.startswith("xcore ")]
+    renamed = [line.replace(" integ ib_ota ota", " ota_out ib_ota ota") for line in renamed]
+    slice_ = [line.replace("xcore.", "") for line in elements(ROOT / "cells" / "slice.spice", "slice")
+              if not line.startswith("xcore ")]
     channel = [line for line in elements(ROOT / "cells" / "channel.spice", "channel") if not line.startswith("xslice ")]
     opened = elements(ROOT / "benches" / "stability.sp", "opened_channel")
     assert opened == sorted(renamed + slice_ + channel)
+
+
+def test_held_deck_has_the_junctions_and_wire_estimates_that_the_slice_puts_around_the_core():
+    ports = {"vss": "0", "integ": "out"}
+    around = sorted(" ".join(ports.get(word, word) for word in line.split()[1:])
+                    for line in elements(ROOT / "cells" / "slice.spice", "slice")
+                    if line.startswith(("xwell", "xdeep"))
+                    or line.split()[1] in ("pd", "integ", "h", "xcore.vr", "xcore.vp"))
+    deck = (ROOT / "model" / "decks" / "held.sp").read_text().lower()
+    copied = sorted(line.split(None, 1)[1].strip() for line in deck.split("\n")
+                    if line.startswith(("xwell", "xdeep", "cwire")))
+    assert len(around) == 9
+    assert copied == around
 
 
 def test_feedback_capacitor_copy_in_the_channel_bench_is_a_switches_cell_in_integrate():

@@ -63,6 +63,7 @@ def test_block_names():
     assert cds_noise.block_of("onoise.m.xdut.xslice.xcore.xota.x61.msky130_fd_pr__pfet_01v8", "xdut") == "ota"
     assert cds_noise.block_of("onoise.m.xdut.xslice.xbuffer.xba.msky130_fd_pr__pfet_01v8_lvt", "xdut") == "buffer"
     assert cds_noise.block_of("onoise_d.xdut.xslice.xcore.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn", "xdut") == "core"
+    assert cds_noise.block_of("onoise_d.xdut.xslice.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn", "xdut") == "slice"
 
 
 def test_junction_terms_have_their_known_values():

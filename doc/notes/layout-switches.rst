@@ -16,7 +16,7 @@ LVS found the top and bottom plates of Cf exchanged. The kit's Magic technology 
 Well junctions
 --------------
 
-Magic's sky130 extraction gives ``sky130_fd_pr__model__parasitic__diode_ps2dn`` only for the photodiode layer and never gives ``..._pw2dn``, so the four well diodes of the schematic had no counterpart in the layout. They were moved to ``cells/core.spice``, where the diode of the T-switch well reaches the internal node as ``Xswitches.m``. Their sizes follow the drawn wells (p-well 16.04 um by 5.14 um and deep n-well 18.10 um by 7.20 um for the T-switch, 3.17 um by 5.14 um and 5.23 um by 7.20 um for Sp).
+Magic's sky130 extraction gives ``sky130_fd_pr__model__parasitic__diode_ps2dn`` only for the photodiode layer and never gives ``..._pw2dn``, so the four well diodes of the schematic had no counterpart in the layout. They sit beside the core instance in ``cells/slice.spice``, where the diode of the T-switch well reaches the internal node as ``Xcore.Xswitches.m``, so the drawn top cell ``core`` matches its schematic in LVS as well. Their sizes follow the drawn wells (p-well 16.04 um by 5.14 um and deep n-well 18.10 um by 7.20 um for the T-switch, 3.17 um by 5.14 um and 5.23 um by 7.20 um for Sp).
 
 Implant spacing
 ---------------

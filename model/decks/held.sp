@@ -13,6 +13,18 @@ cfollower follower_out 0 10p
 
 * integrate: az, hold, rst and track low, every held node at its level against vref
 xcore vdd 0 pd out tap vref h 0 0 0 0 ib_ota core
+
+* the slice's well junctions and wire estimates around the core
+xwell xcore.xswitches.m vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118
+xdeep 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=130.3 perim=50.6
+xwell_p tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=31.6
+xdeep_p 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=37.7 perim=24.9
+cwire_pd pd 0 10f
+cwire_out out 0 20f
+cwire_h h 0 10f
+cwire_vr xcore.vr 0 10f
+cwire_vp xcore.vp 0 10f
+
 vout out vref dc 0 ac 0
 vpd pd vref dc @PD@ ac 0
 vh h vref dc @H@ ac 0

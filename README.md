@@ -67,10 +67,13 @@ ten Cc units sit below the rows. The sinks keep 19 fingers each and are drawn in
 their centroids agree in x and differ by 1/19 of the row pitch in y. In `switches` S1, S2 and S3 share one isolated
 p-well in deep n-well, Sp has its own, the T-switches of Saux and Sr sit in the row of gate drivers, and Cf sits at
 the corner nearest the `pd` wiring with its bottom plate on `out`. The junctions of the two wells, which Magic's
-extraction leaves out, are kept in `cells/core.spice`.
+extraction leaves out, and the wire estimates of the core's top-level wiring sit beside the core instance in
+`cells/slice.spice` (and in the model's held-node deck), so `cells/core.spice` holds only what is drawn.
 
-`signoff run signoff/core.toml` (SIGNOFF PASS on this tree) finds no DRC error in Magic or KLayout and an LVS
-match for both cells (76 devices in `ota`, 63 in `switches`). The locked leakage row runs on the extracted
+`signoff run signoff/core.toml` (SIGNOFF PASS on this tree) checks the top cell `core` as well as its two blocks.
+It finds no DRC error in Magic or KLayout and an LVS match for all three (76 devices in `ota`, 63 in `switches`,
+139 in `core`, whose 12 ports match). The benches still join the extracted `ota` and `switches` through the
+schematic of `core`, not through the extracted top cell. The locked leakage row runs on the extracted
 `switches` and gives 0.045 fA at tt, 0.0087 fA at ss_cold and 4.19 fA at ff_hot against 50 fA. The planted fault
 `switch_well_no_deep_nwell` draws the T-switch's p-well without its deep n-well and is caught by LVS and by the
 leakage row. `ota` covers 32,530 um2 and `switches` 22,106 um2. The picture `doc/core-layout.png` is made by
@@ -141,7 +144,7 @@ that .noise cannot give, each printed by the noise bench:
 | follower | 67 | 63 | 74 |
 | bias | 52 | 51 | 67 |
 | `vref` buffer and the slice's mirror | 15 | 15 | 19 |
-| trim DAC, comparator, switches and the core's well junctions | under 0.3 | under 0.4 | under 0.2 |
+| trim DAC, comparator, switches and the switches' well junctions | under 0.3 | under 0.4 | under 0.2 |
 | all devices in .noise | 142 | 129 | 166 |
 | kT/C of the next stage's two samples on 2 pF | 64 | 61 | 69 |
 | shot noise of the zero-bias diffusion on `pd` (S2) | 11 | 2 | 135 |
