@@ -68,7 +68,11 @@ def plot_frames(waves, opening, vdd, path):
     whole.legend(loc="upper right", fontsize="small")
     whole.grid(alpha=0.3)
 
-    start = autozero[0] - 2e-6
+    emptying = [moment for moment in crossings(opening["scale"], opening["rst"], vdd / 2, rising=True)
+                if moment < autozero[0]]
+    if not emptying:
+        raise DataError("the window that opens the frame has no empty phase before its auto-zero")
+    start = emptying[-1]
     part = window(opening, start - 2e-6, start + 14e-6)
     us = [1e6 * (t - start) for t in part["scale"]]
     zoom.plot(us, part["integ"], label="OTA output")

@@ -142,15 +142,18 @@ Operation
 Frames
 ^^^^^^
 
-Each frame opens with a 10 us window of 2 empty, 4 auto-zero, 1 gap and 3 reset cycles of the 1 MHz clock, and
-then integrates until the next rising edge of ``frame``. The empty phase shorts Cf with S3 open, so the OTA itself
-removes the last ramp's charge. In auto-zero, ``pd`` is held at ``vref`` through S2 and S3 while Saux and Sr
-sample the OTA output onto Ch and ``vref`` onto Cr, and the auxiliary pair nulls the OTA's offset. Sp samples the
-code's DAC tap onto Cp from the end of auto-zero to the start of the reset, and ``vp`` is then held for the whole
-frame. The reset shorts Cf with the OTA in unity gain, so every ramp starts at ``vref`` plus the residual offset.
-During integration S3 holds the T-switch's middle node at ``vref``, so S2 has only the offset across it. Saux and
-Sr are T-switches of the same kind, two transmission gates in series whose middle node a pfet holds at ``vref``
-while ``az`` is low, so an OTA output at either rail leaves ``h`` where auto-zero put it.
+Each frame opens with a 10 us window of 3 empty, 4 auto-zero, 1 gap and 2 reset cycles of the 1 MHz clock, and then
+integrates until the next rising edge of ``frame``. The empty phase shorts Cf with S3 open, so the OTA itself
+removes the last ramp's charge. Its three cycles let the OTA slew back from the supply after an over-range frame (at
+0.45 V/us at ss, 1.98 V, 0 C, note "Recovery from an over-range frame") before auto-zero starts. In auto-zero,
+``pd`` is held at ``vref`` through S2 and S3 while Saux and Sr sample the OTA output onto Ch and ``vref`` onto Cr,
+and the auxiliary pair nulls the OTA's offset. Sp samples the code's DAC tap onto Cp from the end of auto-zero to
+the start of the reset, and ``vp`` is then held for the whole frame. The reset shorts Cf with the OTA in unity gain,
+so every ramp starts at ``vref`` plus the residual offset. It only has to bring ``out`` from the auto-zero level to
+``pd``, and what it leaves unsettled is a constant on the ramp's start, which double sampling removes. During
+integration S3 holds the T-switch's middle node at ``vref``, so S2 has only the offset across it. Saux and Sr are
+T-switches of the same kind, two transmission gates in series whose middle node a pfet holds at ``vref`` while
+``az`` is low, so an OTA output at either rail leaves ``h`` where auto-zero put it.
 
 .. list-table:: Phases (S1 = ``rst``, S2 = ``hold`` or ``rst``, S3 = not ``rst``, Saux = Sr = ``az``, Sp = ``track``)
    :header-rows: 1
@@ -168,7 +171,7 @@ while ``az`` is low, so an OTA output at either rail leaves ``h`` where auto-zer
      - 1
      - 1
      - code
-     - 2
+     - 3
    * - auto-zero
      - 1
      - 1
@@ -189,7 +192,7 @@ while ``az`` is low, so an OTA output at either rail leaves ``h`` where auto-zer
      - 1
      - 0
      - code
-     - 3
+     - 2
    * - integrate
      - 0
      - 0
@@ -853,17 +856,14 @@ ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice read
 245.4 ms at the supply while its neighbours' offsets move by under 0.001 mV (bench ``quad``).
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
-ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower
-are simulated from their schematics with estimated wire loads, and only the OTA and the switches are drawn. In the
-quad the rails
-between the slices are estimates of 0.5 Ohm a slice pitch, and the substrate that the slices share is not
+ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower are
+simulated from their schematics with estimated wire loads, and only the OTA and the switches are drawn. In the quad
+the rails between the slices are estimates of 0.5 Ohm a slice pitch, and the substrate that the slices share is not
 modelled. Only cathode contacts are served: a detector contact that gives current of the other sign needs a slice
 with the opposite polarity, which is not built.
 
 At the six crossings of process, supply, temperature and passives that ``make crossings`` runs outside CI
 (``doc/crossings.rst``), every row holds except the switch overlap during the supply ramp, the two rows that the
 specification states at tt only, the typical gain (1.75 to 2.23 V/s at the slow and fast crossings) and the supply
-current (up to 46.8 uA at ff, 1.62 V, 70 C, and 40.1 uA at tt, 1.62 V, 70 C), and the offset in the first frame
-after 249.2 ms at the supply at ss, 1.98 V, 0 C. There the OTA slews down from 1.98 V at 0.45 V/us and is still
-57 mV high when auto-zero starts, which leaves that frame at -1.15 mV against 0.5 mV, and the frame after it at
--0.21 mV. The case stands in ``signoff/pending``.
+current (46.8 uA at ff, 1.62 V, 70 C, and 40.1 uA at tt, 1.62 V, 70 C). After 249.2 to 249.6 ms at the supply the
+next frame reads -0.160 to +0.244 mV over the six crossings.

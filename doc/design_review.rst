@@ -68,7 +68,7 @@ First review
    * - R9
      - At the start of auto-zero Cf's 0.5 pC flows into ``vref`` and leaves it low at the end of auto-zero.
      - Fails a row
-     - Every window opens with two empty cycles, S1 and S2 on with S3 off. S1 and S3 never conduct together.
+     - Every window opens with an empty phase, S1 and S2 on with S3 off. S1 and S3 never conduct together.
      - ``channel`` measures the trimmed offset in its second frame; row ``switch_overlap``, missed on the
        extracted switches during the supply ramp and listed in ``signoff/pending``
    * - R10
@@ -234,11 +234,11 @@ checked against the built circuit and its runs.
        S1 and S2.
      - ``channel`` (rows ``offset_trimmed`` at every corner), ``trim`` (row ``trim_mismatch``)
    * - R24
-     - After a whole frame at the supply, Saux's pfet let ``h`` follow ``out``, and the next frame read -3.5 mV at
-       ff_hot.
+     - After a rail, ``h`` followed ``out`` through Saux (-3.5 mV, ff_hot), and ``out`` began auto-zero 57 mV
+       high (-1.15 mV, ss 1.98 V 0 C).
      - Fails a row
-     - Saux and Sr became T-switches, their middle nodes held at ``vref``.
-     - rows ``overrange_next_frame`` and ``overrange_recovery``
+     - T-switch Saux and Sr, three empty cycles.
+     - ``overrange_next_frame``, ``make crossings``
    * - R25
      - The plan's noise terms, summed, give about 250 uV at ff_hot before the buffer's own noise, which reaches
        ``pd`` through S2's off-state conductance.

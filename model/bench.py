@@ -21,8 +21,8 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 
 # frame timing: two priming windows, the frame's window, and the slope window after its reset ends
 WINDOWS = (200e-6, 300e-6, 400e-6)
-PHASES = (("empty", 0, 0, 1, 1, 2e-6), ("autozero", 1, 1, 0, 1, 4e-6), ("gap", 0, 0, 0, 1, 1e-6),
-          ("reset", 0, 0, 1, 0, 3e-6))
+PHASES = (("empty", 0, 0, 1, 1, 3e-6), ("autozero", 1, 1, 0, 1, 4e-6), ("gap", 0, 0, 0, 1, 1e-6),
+          ("reset", 0, 0, 1, 0, 2e-6))
 EDGE = 5e-9
 SLOPE_BEGIN = 1e-3
 SLOPE_END = 11e-3

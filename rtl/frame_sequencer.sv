@@ -3,10 +3,10 @@
 module frame_sequencer
   import channel_pkg::*;
 #(
-    parameter int EMPTY_CYCLES = 2,
+    parameter int EMPTY_CYCLES = 3,
     parameter int AUTOZERO_CYCLES = 4,
     parameter int GAP_CYCLES = 1,
-    parameter int RESET_CYCLES = 3,
+    parameter int RESET_CYCLES = 2,
     parameter int EVALUATE_CYCLES = 24
 ) (
     input  logic       clk,

@@ -11,10 +11,10 @@ module channel_control_tb #(
   localparam int PRIME_PASSES = 10;
   localparam int TRIALS = 5;
   localparam int HANDOVER_CYCLES = 2;
-  localparam int EMPTY_CYCLES = 2;
+  localparam int EMPTY_CYCLES = 3;
   localparam int AUTOZERO_CYCLES = 4;
   localparam int GAP_CYCLES = 1;
-  localparam int RESET_CYCLES = 3;
+  localparam int RESET_CYCLES = 2;
   localparam int EVALUATE_CYCLES = 24;
   localparam int STROBE_CYCLES = 1;
   localparam int FRAME_LATENCY = 3;

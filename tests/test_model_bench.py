@@ -87,10 +87,10 @@ def edges(pwl):
 
 def test_phases_of_one_window_in_order():
     pwl = bench.phase_pwl(1.8, windows=(100e-6,))
-    assert edges(pwl["rst"]) == [(102.005, "fall"), (107.005, "rise"), (110.005, "fall")]
-    assert edges(pwl["az"]) == [(102.005, "rise"), (106.005, "fall")]
-    assert edges(pwl["hold"]) == [(102.005, "rise"), (106.005, "fall")]
-    assert edges(pwl["track"]) == [(107.005, "fall")]
+    assert edges(pwl["rst"]) == [(103.005, "fall"), (108.005, "rise"), (110.005, "fall")]
+    assert edges(pwl["az"]) == [(103.005, "rise"), (107.005, "fall")]
+    assert edges(pwl["hold"]) == [(103.005, "rise"), (107.005, "fall")]
+    assert edges(pwl["track"]) == [(108.005, "fall")]
     assert pwl["rst"].split()[1] == "1.8"
 
 

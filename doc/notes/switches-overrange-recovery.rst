@@ -54,13 +54,40 @@ and ``h`` dips 6.9 mV during auto-zero and ends 2.4 mV low. The frame then reads
 Crossings
 ---------
 
-``make crossings`` on the mended core meets the second-frame row at every crossing, -0.18 mV at ff, 1.98 V, 70 C
-with high passives where it had missed. The first frame after the rail misses at ss, 1.98 V, 0 C with -1.15 mV,
-which the old cell had given too (-1.29 mV after its shorter rail). There ``h`` holds within 2.4 mV of ``vref``. The
-OTA slews down from 1.98 V at 0.45 V/us and is still 57 mV above its level when auto-zero starts after the two
-empty cycles, Saux passes that onto ``h``, and four cycles leave ``h`` about 6 mV off. A faster output slew or a
-longer empty phase after a rail would mend it. Neither was tried, and the case stands in ``signoff/pending``.
+``make crossings`` on the mended core met the second-frame row at every crossing, -0.18 mV at ff, 1.98 V, 70 C
+with high passives where it had missed. The first frame after the rail still missed at ss, 1.98 V, 0 C with
+-1.15 mV, which the old cell had given too (-1.29 mV after its shorter rail). There ``h`` holds within 2.4 mV of
+``vref``. The OTA slews down from 1.98 V at 0.45 V/us and was still 57 mV above its level when auto-zero started
+after two empty cycles, Saux passed that onto ``h``, and four cycles left ``h`` about 6 mV off.
 
-The same run found the ``vref`` bench without figures at tt, 1.98 V, 0 C, because the bench's copy of Sr left the
-middle node of its two nfets floating while they were off, and the kick transient found no operating point. The
-copy now carries Sr's clamp as well.
+The window's empty phase now has three cycles and its reset two, so the window still lasts 10 cycles. The reset
+only brings ``out`` from the auto-zero level to ``pd``, because the integrate loop, not the reset, sets ``pd``
+against ``vref``, and what it leaves unsettled is a constant on the ramp's start that double sampling removes. The
+first try (``signoff sim benches/crossings.toml overrange --corner ss_1v98_0c``) read +0.244 mV in the first frame
+after the rail and -0.153 mV in the second. ``make crossings`` then gave -0.160 to +0.244 mV in the first frame and
+-0.177 to -0.144 mV in the second over the six crossings, and every other row as before. The trimmed offset of
+the channel bench moved by -0.006 to -0.030 mV at the crossings (-0.185 mV at tt, 1.98 V, 0 C), because auto-zero
+now starts from a better settled output after the 0.5 V frame as well.
+
+The change of phases was read by a reviewer who had no part in it, with the specification and the changed plan
+only. Its four cases and what covers them:
+
+- The plan's 3.5 uA into 12 pF is 0.29 V/us, at which ``out`` would still be 0.23 V high after a trial whose
+  evaluate railed, at 1.05 MHz. In slew the folding sink takes its whole current from ``out``, and the crossing
+  run shows 0.45 V/us at ss, 1.98 V, 0 C. The rows ``overrange_next_frame`` at every corner, ``make crossings`` and
+  ``trim_high`` cover the consequence. The proposed row on ``out`` at the end of the empty phase was not added,
+  and no bench runs the transistors at 1.05 MHz.
+- A reset doublet below the unity-gain frequency would drain Cf too slowly. S1 and S2 are about 1.5 kOhm each at
+  ss_cold, which puts the doublet above 10 MHz (row ``phase_margin_reset``).
+- A first trial with ``h`` near 0 V would take the aux pair out of its linear range. Ten empty and auto-zero
+  passes run before the first trial, and ``trim_high`` starts from a discharged ``h``.
+- The budget of the offset after auto-zero leaves out the aux loop's incomplete settling. The ``offset`` bench runs
+  the real phases at 1 MHz, so its 3-sigma figure of 30 samples includes that term. It was not run at 1.05 MHz.
+
+The reviewer's worked cases that held: the shorter reset settles a 100 mV step in 17 time constants and leaves
+only a constant, a trial has no reset phase, a dark frame leaves under 1 mV on Cf, and a trial's evaluate still
+lasts 22.9 us at 1.05 MHz.
+
+The first crossings run on the mended core also found the ``vref`` bench without figures at tt, 1.98 V, 0 C, because
+the bench's copy of Sr left the middle node of its two nfets floating while they were off, and the kick transient
+found no operating point. The copy now carries Sr's clamp as well.

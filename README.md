@@ -53,10 +53,12 @@ and the four trim searches step together, each on its own comparator.
 The datasheet, `doc/datasheet.rst`, gives the pins, the operation and timing, and every figure with its corner and
 its source (model, schematic or extracted).
 
-Each frame opens with a 10 us window of 2 empty, 4 auto-zero, 1 gap and 3 reset cycles of the 1 MHz clock. `track`
-is high until the reset starts, so Sp takes the code's tap onto Cp during the gap and holds it from the reset to
-the next frame. Each step of the trim search has the same empty and auto-zero cycles, a one-cycle gap with `pd`
-held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` with the same charge as a frame.
+Each frame opens with a 10 us window of 3 empty, 4 auto-zero, 1 gap and 2 reset cycles of the 1 MHz clock. The empty
+phase has three cycles so that an OTA output left at the supply by an over-range frame is back at its level before
+auto-zero starts. `track` is high until the reset starts, so Sp takes the code's tap onto Cp during the gap and
+holds it from the reset to the next frame. Each step of the trim search has the same empty and auto-zero cycles, a
+one-cycle gap with `pd` held at `vref`, and 24 cycles of open-loop evaluation, so a trial holds `vp` with the same
+charge as a frame.
 
 ## Layout
 
@@ -201,17 +203,17 @@ pitch), and the substrate is not modelled.
 ### Crossings
 
 `make crossings` runs each block's shortest bench and the channel bench at six crossings of process, supply,
-temperature and passives, outside CI, and writes every figure to `doc/crossings.rst` (11 minutes on 8 cores). On the
-drawn core every row holds at every crossing, except the switch overlap during the supply ramp (852 to 1410 ns), as
-at the corners, and the two rows that the specification states at the typical corner only: the typical gain (1.75 to
-2.23 V/s at the ss and ff crossings, 1.968 and 1.970 V/s at the two tt crossings) and the supply current (up to 46.8
-uA at ff, 1.62 V, 70 C, and 40.1 and 37.9 uA at the tt crossings of 1.62 V, 70 C and 1.98 V, 0 C). The first frame
-after 249.2 ms at the supply misses its row at ss, 1.98 V, 0 C with -1.15 mV, against 0.5 mV, and the frame
-after it reads -0.21 mV. There `h` holds within 2.4 mV of `vref`, but the OTA slews down from the supply at 0.45
-V/us and is still 57 mV high when auto-zero starts after the two empty cycles, and four cycles leave `h` about 6 mV
-off. The case stands in `signoff/pending`. The other crossings read -0.41 to 0.21 mV in that frame. Two cases failed
-on the way and were mended: the auto-zero phase margin at ss, 1.62 V, 0 C with low passives (58.8 degrees, mended by
-wider Saux and Sr, now 83.6) and the leakage bench's gmin check at ss, 1.98 V, 0 C (mended by the KLU solver).
+temperature and passives, outside CI, and writes every figure to `doc/crossings.rst` (17.5 minutes on 8 cores in its
+last run, which shared the machine with `make plots` and `make records`). On the drawn core every row holds at every
+crossing, except the switch overlap during the supply ramp (852 to 1410 ns), as at the corners, and the two rows
+that the specification states at the typical corner only: the typical gain (1.75 to 2.23 V/s at the ss and ff
+crossings, 1.968 and 1.970 V/s at the two tt crossings) and the supply current (up to 46.8 uA at ff, 1.62 V, 70 C,
+and 40.1 and 37.9 uA at the tt crossings of 1.62 V, 70 C and 1.98 V, 0 C). After 249.2 to 249.6 ms at the supply the
+next frame reads -0.160 to +0.244 mV over the six crossings, and the frame after it -0.177 to -0.144 mV. Three cases
+failed on the way and were mended: the first frame after the rail at ss, 1.98 V, 0 C (-1.15 mV while the window had
+two empty cycles, mended by a third, note "Recovery from an over-range frame"), the auto-zero phase margin at ss,
+1.62 V, 0 C with low passives (58.8 degrees, mended by wider Saux and Sr, now 83.6) and the leakage bench's gmin
+check at ss, 1.98 V, 0 C (mended by the KLU solver).
 
 ### Model
 
