@@ -293,21 +293,21 @@ The corners are those of the specification:
      - ``channel``
    * - Input offset after the start-up trim, in a 2 pA frame after a 0.5 V frame (mV)
      - -0.5 to 0.5 (stretch -0.2 to 0.2)
-     - -0.152
-     - -0.111
-     - -0.187
+     - -0.168
+     - -0.156
+     - -0.191
      - extracted
      - ``channel``
    * - Input offset after trim, in the dark frame that follows it, worst of 10 mismatch samples (mV)
      - -0.5 to 0.5
-     - -0.13
+     - -0.20
      -
      -
      - extracted
      - ``trim``
    * - Input offset after auto-zero, 3 sigma of 30 samples (mV)
      - 3
-     - 0.47
+     - 0.46
      - 0.78 (1)
      -
      - extracted
@@ -391,15 +391,15 @@ The corners are those of the specification:
      - ``startup``
    * - ``vref`` when Sp opens against 1 ms later, worst of 30 samples (mV)
      - 0.1
-     - 0.0061
+     - 0.0053
      -
      -
      - extracted
      - ``offset``
    * - ``vref`` movement during a trial, worst of five (mV)
      - 0.05
-     - 0.016
-     - 0.024
+     - 0.012
+     - 0.013
      - 0.018
      - extracted
      - ``channel``
@@ -424,18 +424,18 @@ The corners are those of the specification:
      - -3.29
      - schematic
      - ``dac``
-   * - Input offset in the first frame after 249.4 ms of a 250 ms frame at the supply (mV)
+   * - Input offset in the first frame after 249.4 to 249.5 ms of a 250 ms frame at the supply (mV)
      - -0.5 to 0.5
-     - 0.178
-     - 0.214
-     - 0.030
+     - -0.023
+     - 0.028
+     - -0.152
      - extracted
      - ``overrange``
    * - Input offset in the second frame after it (mV)
      - -0.5 to 0.5
-     - -0.158
-     - -0.145
-     - -0.197
+     - -0.164
+     - -0.151
+     - -0.200
      - extracted
      - ``overrange``
    * - Phase margin of the ladder current's two loops, worse of the two (deg)
@@ -558,7 +558,7 @@ The quad's figures come from ``signoff run signoff/quad.toml`` in the same run, 
 A figure over the four channels is the worst of the four. The bench ``quad`` runs the supply ramp, the start-up
 and the trim of the four slices with ``quad_control`` in the loop. In its first frame all four slices integrate
 2 pA, and the gain is read from 1 to 4 ms after the reset. Slice 1 then ramps at least 0.5 V on 300 pA, slice 3
-rails on 2 nA for the rest of the 250 ms frame (245.4 ms at the supply), and slices 0 and 2 sit in the dark. The
+rails on 2 nA for the rest of the 250 ms frame (245.3 to 245.4 ms at the supply), and slices 0 and 2 sit in the dark. The
 second frame reads the quiet slices 0 and 2 again and slice 3 after its rail. The offset row takes all four slices
 in the first frame and slices 0 to 2 in the second, which follows slice 1's full-scale ramp. The quad's ``offset``
 bench opens a window right after slice 3 has railed (20 nA from 311 us ramps Cf at 20 mV/us, so it reaches the
@@ -602,15 +602,15 @@ its own draws. ``vref`` is read against each slice's own
    * - Change of a quiet slice's offset from the first frame to the second (mV)
      - 0.05
      - 0.0005
-     - 0.0007
-     - 0.0003
+     - 0.0008
+     - 0.0002
      - extracted
      - ``quad``
    * - Change of a quiet slice's held pedestal against its ``vref`` (mV)
      - 0.05
      - 0.0001
      - 0.0001
-     - 0.0005
+     - 0.0003
      - extracted
      - ``quad``
    * - Swing of the ramping slice before the second frame (V)
@@ -622,21 +622,21 @@ its own draws. ``vref`` is read against each slice's own
      - ``quad``
    * - ``vref`` at the first trim decision, worst slice (mV)
      - 1
-     - 0.0049
-     - 0.0121
-     - 0.0015
+     - 0.0030
+     - 0.0075
+     - 0.0009
      - extracted
      - ``quad``
    * - ``vref`` movement during a trial, worst slice (mV)
      - 0.05
-     - 0.020
-     - 0.024
+     - 0.021
+     - 0.015
      - 0.032
      - extracted
      - ``quad``
    * - ``vref`` when Sp opens against 1 ms later, after a neighbour's rail, worst slice of 10 samples (mV)
      - 0.1
-     - 0.0061
+     - 0.0060
      -
      -
      - extracted
@@ -655,11 +655,11 @@ its own draws. ``vref`` is read against each slice's own
      - 110
      - schematic
      - ``startup``
-   * - Input offset in the second frame, the slice that sat at the supply for 245.4 ms of the first (mV)
+   * - Input offset in the second frame, the slice that sat at the supply for 245.3 to 245.4 ms of the first (mV)
      - -0.5 to 0.5
-     - 0.176
-     - 0.222
-     - 0.030
+     - -0.023
+     - 0.028
+     - -0.153
      - extracted
      - ``quad``
    * - Final trim codes
@@ -670,8 +670,8 @@ its own draws. ``vref`` is read against each slice's own
      - extracted
      - ``quad``
 
-The offset after auto-zero in the window after that 34 us rail lies from -0.25 to 0.35 mV for the quiet slices and
-from 0.19 to 0.55 mV for slice 3 over the 10 samples. At the corners the four slices are identical, so the crosstalk
+The offset after auto-zero in the window after that 34 us rail lies from -0.24 to 0.36 mV for the quiet slices and
+from -0.01 to 0.36 mV for slice 3 over the 10 samples. At the corners the four slices are identical, so the crosstalk
 rows show the systematic part of a neighbour's kicks and the mismatch bench the random part of the held sample.
 
 Model
@@ -704,7 +704,7 @@ The bench then runs 10 ms of its own transistor frame at 2 pA and compares its s
      - -2 to 2
      - -0.060
      - -0.043
-     - -0.071
+     - -0.072
    * - Gain at 2 pA over 250 ms (V/s)
      - 1.9 to 2.1 at tt, 1.69 to 2.39
      - 1.974
@@ -796,11 +796,11 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - 24 cycles, checked by the logic bench
    * - Worst setup slack, both corners, ``channel_control`` and ``quad_control`` (ns)
      - at least 0
-     - 8.517, 8.502
+     - 8.426, 8.491
      - ``sh flow/run.sh`` and ``sh flow/run.sh quad_control`` (bench ``flow``)
    * - Worst hold slack, both corners (ns)
      - at least 0
-     - 0.168, 0.150
+     - 0.158, 0.149
      - the same
    * - Detailed-route violations
      - 0
@@ -808,11 +808,11 @@ of the cycle into an estimated 50 fF, and ``frame`` and ``rst_n`` are bounded to
      - the same
    * - Cells, cell area and die area, ``channel_control``
      -
-     - 203 cells, 2,459 um2 in a 5,800 um2 die
+     - 203 cells, 2,500 um2 in a 5,797 um2 die
      - ``sh flow/run.sh``
    * - Cells, cell area and die area, ``quad_control``
      -
-     - 287 cells, 3,343 um2 in a 7,240 um2 die
+     - 287 cells, 3,381 um2 in a 7,176 um2 die
      - ``sh flow/run.sh quad_control``
 
 The worst setup slack is that of the 10 ns bound on ``rst_n``. The clocked paths have about 187 ns of slack at
@@ -851,9 +851,9 @@ and 980 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in 
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
 A frame whose photocurrent drives the integrator to the supply gives no reading. The frame after it meets the
-offset row: after 249.4 ms of a 250 ms frame at the supply the next frame reads 0.178, 0.214 and 0.030 mV at tt,
-ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads 0.176, 0.222 and 0.030 mV after
-245.4 ms at the supply while its neighbours' offsets move by under 0.001 mV (bench ``quad``).
+offset row: after 249.4 to 249.5 ms of a 250 ms frame at the supply the next frame reads -0.023, 0.028 and
+-0.152 mV at tt, ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads -0.023, 0.028 and
+-0.153 mV after 245.3 to 245.4 ms at the supply while its neighbours' offsets move by under 0.001 mV (bench ``quad``).
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower are

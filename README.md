@@ -97,11 +97,11 @@ rows ran 30 samples (auto-zero offset, held `vref`) and 10 samples (trim) at tt.
 |---|---|---|---|---|---|---|
 | Integration gain at 2 pA (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.970 | 1.752 | 2.228 | extracted | met |
 | Slope against 1/C of Cf as drawn (%) | -5 to 5 | -1.01 | -1.08 | -1.13 | extracted | met |
-| Offset after trim, in a 2 pA frame after a 0.5 V frame (mV) | -0.5 to 0.5 | -0.152 | -0.111 | -0.187 | extracted | met (stretch 0.2 met) |
-| Offset after trim, in the dark frame that follows it, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.13 worst | | | extracted | met |
-| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.47 | | | extracted | met |
-| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0061 | | | extracted | met |
-| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.016 | 0.024 | 0.018 | extracted | met |
+| Offset after trim, in a 2 pA frame after a 0.5 V frame (mV) | -0.5 to 0.5 | -0.168 | -0.156 | -0.191 | extracted | met (stretch 0.2 met) |
+| Offset after trim, in the dark frame that follows it, 10 mismatch samples (mV) | -0.5 to 0.5 | -0.20 worst | | | extracted | met |
+| Offset after auto-zero, 3 sigma of 30 samples (mV) | 3 | 0.46 | | | extracted | met |
+| `vref` when Sp opens against 1 ms later, worst of 30 samples (mV) | 0.1 | 0.0053 | | | extracted | met |
+| `vref` movement during a trial, worst of five (mV) | 0.05 | 0.012 | 0.013 | 0.018 | extracted | met |
 | Reset-switch leakage (fA) | 50 | 0.045 | 0.0087 | 4.19 | extracted | met |
 | Output noise with double sampling (uV rms) | 300 | 156 | 143 | 231 | extracted | met |
 | Phase margin, auto-zero (deg) | 60 | 89.9 | 87.4 | 89.8 | extracted | met |
@@ -117,19 +117,19 @@ rows ran 30 samples (auto-zero offset, held `vref`) and 10 samples (trim) at tt.
 | DAC ladder top and bottom against `vref` (mV) | 3.04 to 3.36 | 3.20, -3.21 | 3.08, -3.14 | 3.32, -3.29 | schematic | met |
 | Time with S1 and S3 both conducting, whole run (ns) | 0 | 998 | 1145 | 980 | extracted | missed, in `signoff/pending` |
 | The same from the release of `rst_n` after the supply ramp (ns) | 0 | 0 | 0 | 0 | extracted | met |
-| Input offset in the first frame after 249.4 ms of a 250 ms frame at the supply (mV) | -0.5 to 0.5 | 0.178 | 0.214 | 0.030 | extracted | met |
-| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.158 | -0.145 | -0.197 | extracted | met |
+| Input offset in the first frame after 249.4 to 249.5 ms of a 250 ms frame at the supply (mV) | -0.5 to 0.5 | -0.023 | 0.028 | -0.152 | extracted | met |
+| Input offset in the second frame after it (mV) | -0.5 to 0.5 | -0.164 | -0.151 | -0.200 | extracted | met |
 | Phase margin of the ladder current's two loops, worse of the two (deg) | 60 | 83.3 | 83.5 | 82.4 | schematic | met |
 | Smaller share of the ladder current in either loop after a supply ramp | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
 | Trim code | | 15 | 15 | 15 | extracted | |
-| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.060 | -0.043 | -0.071 | extracted | met |
+| Model slope against the model bench's own transistor frame (%) | -2 to 2 | -0.060 | -0.043 | -0.072 | extracted | met |
 | Model gain at 2 pA over the full frame (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.974 | 1.756 | 2.236 | model | met |
 
 The overlap falls entirely in the supply ramp below about 0.6 V, where the break-before-make chain cannot switch
 and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
 ground. Three sizing and capacitor attempts left it in place (note "Switch overlap during the supply ramp").
 
-The bench `overrange` holds the integrator at the supply for 249.4 ms of a 250 ms frame on 2 nA. The clamps of
+The bench `overrange` holds the integrator at the supply for 249.4 to 249.5 ms of a 250 ms frame on 2 nA. The clamps of
 the Saux and Sr T-switches hold their middle nodes at `vref`, so `h` ends the rail within 0.9 mV of `vref`, and
 the next frame's offset is that of a normal frame (note "Recovery from an over-range frame").
 
@@ -166,8 +166,8 @@ quad was added, which took a sample from 2 minutes to 10 s (note "Offset bench p
 `signoff run signoff/quad.toml` holds the quad to the specification's rows for each of its channels, the worst of
 the four, on the same corners and netlists. Its bench `quad` runs the supply ramp, the start-up and the trim of the
 four slices with `quad_control` in the loop, then a first frame in which all four integrate 2 pA for the gain, after
-which slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA for the rest of the 250 ms frame (245.4 ms at
-the supply) and slices 0 and 2 sit in the dark, and a second frame in which the quiet slices 0 and 2 are read again.
+which slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA for the rest of the 250 ms frame (245.3 to 245.4 ms
+at the supply) and slices 0 and 2 sit in the dark, and a second frame in which the quiet slices 0 and 2 are read again.
 The offset row takes all four slices in the first frame and slices 0 to 2 in the second, which follows slice 1's
 full-scale ramp, and slice 3's own row reads it in the second frame. The quad's own `offset` bench opens a window
 right after slice 3 has railed (20 nA from 311 us ramps Cf at 20 mV/us, so it reaches the supply near 366 us, about
@@ -181,20 +181,20 @@ when its first frame was 6 ms long.
 | Integration gain at 2 pA, lowest and highest of four (V/s) | 1.9 to 2.1 at tt, 1.69 to 2.39 | 1.966, 1.966 | 1.749, 1.749 | 2.225, 2.225 | extracted | met |
 | Offset after trim, worst of four in the 2 pA frame after the trim and of slices 0 to 2 in the frame after it (mV) | 0.5 | 0.173 | 0.160 | 0.205 | extracted | met (stretch 0.2 missed at ff_hot) |
 | Supply current during integration, divided by four (uA) | 40 at tt | 35.2 | | | extracted | met |
-| Change of a quiet slice's offset from the first frame to the second (mV) | 0.05 | 0.0005 | 0.0007 | 0.0003 | extracted | met |
-| Change of a quiet slice's held pedestal against its `vref` (mV) | 0.05 | 0.0001 | 0.0001 | 0.0005 | extracted | met |
+| Change of a quiet slice's offset from the first frame to the second (mV) | 0.05 | 0.0005 | 0.0008 | 0.0002 | extracted | met |
+| Change of a quiet slice's held pedestal against its `vref` (mV) | 0.05 | 0.0001 | 0.0001 | 0.0003 | extracted | met |
 | Swing of the ramping slice before the second frame (V) | at least 0.5 | 0.60 | 0.54 | 0.68 | extracted | met |
-| `vref` at the first trim decision, worst slice (mV) | 1 | 0.0049 | 0.0121 | 0.0015 | extracted | met |
-| `vref` movement during a trial, worst slice (mV) | 0.05 | 0.020 | 0.024 | 0.032 | extracted | met |
-| `vref` when Sp opens against 1 ms later after a rail, worst slice of 10 samples (mV) | 0.1 | 0.0061 | | | extracted | met |
+| `vref` at the first trim decision, worst slice (mV) | 1 | 0.0030 | 0.0075 | 0.0009 | extracted | met |
+| `vref` movement during a trial, worst slice (mV) | 0.05 | 0.021 | 0.015 | 0.032 | extracted | met |
+| `vref` when Sp opens against 1 ms later after a rail, worst slice of 10 samples (mV) | 0.1 | 0.0060 | | | extracted | met |
 | Slice currents within 5 % after a 10 us ramp (us) | 100 | 12.7 | 18.0 | 9.7 | schematic | met |
 | Every `vref` within 1 mV after a 10 us ramp (us) | 200 | 131 | 152 | 110 | schematic | met |
 | Smaller share of the ladder current in either loop | 0.25 | 0.397 | 0.437 | 0.337 | schematic | met |
-| Offset in the first frame after 245.4 ms at the supply, railing slice (mV) | -0.5 to 0.5 | 0.176 | 0.222 | 0.030 | extracted | met |
+| Offset in the first frame after 245.3 to 245.4 ms at the supply, railing slice (mV) | -0.5 to 0.5 | -0.023 | 0.028 | -0.153 | extracted | met |
 | Trim codes | | 15 each | 15 each | 15 each | extracted | |
 
-The offset after auto-zero in the window after that 34 us rail lies from -0.25 to 0.35 mV for the quiet slices and
-from 0.19 to 0.55 mV for slice 3 over the 10 samples. The logic bench and the reset test at four channels count 0
+The offset after auto-zero in the window after that 34 us rail lies from -0.24 to 0.36 mV for the quiet slices and
+from -0.01 to 0.36 mV for slice 3 over the 10 samples. The logic bench and the reset test at four channels count 0
 failures and 0 unknown outputs, and `quad_control` routes with the slacks given under Trim logic. The slices are
 identical at the corners, so the crosstalk rows show only the systematic part of a neighbour's kicks, and the
 mismatch bench the random part of the held sample. The rails between the slices are estimates (0.5 Ohm a slice
@@ -260,12 +260,12 @@ gives 1581 failures, and `shared_decision`, every slice's search reading slice 0
 channels.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
-148 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at
-ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.517 ns (the 10
-ns bound on `rst_n`), the worst hold slack 0.168 ns at the fast corner, and the detailed router leaves no violation.
-The block has 203 cells, 2,459 um2 of them, in a 5,800 um2 die. `sh flow/run.sh quad_control` takes the four-slice
-top into `build/flow_quad` the same way (98 s in the same run): 8.502 ns of setup slack, 0.150 ns of hold slack, no
-route violation, and 287 cells, 3,343 um2 of them, in a 7,240 um2 die.
+184 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at
+ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.426 ns (the 10
+ns bound on `rst_n`), the worst hold slack 0.158 ns at the fast corner, and the detailed router leaves no violation.
+The block has 203 cells, 2,500 um2 of them, in a 5,797 um2 die. `sh flow/run.sh quad_control` takes the four-slice
+top into `build/flow_quad` the same way (149 s in the same run): 8.491 ns of setup slack, 0.149 ns of hold slack, no
+route violation, and 287 cells, 3,381 um2 of them, in a 7,176 um2 die.
 
 Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
 `doc/datasheet.rst`, holds the pins, the operation, every figure with its source, and the plots.
