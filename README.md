@@ -260,11 +260,11 @@ gives 1581 failures, and `shared_decision`, every slice's search reading slice 0
 channels.
 
 `flow/run.sh` takes `channel_control` through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow`,
-184 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at
+155 s in the clean-clone run). The routed design is extracted again and timed at ss_100C_1v60 with maximum RC and at
 ff_n40C_1v95 with minimum RC, with a 5 % derate and the clock at 952 ns. The worst setup slack is 8.426 ns (the 10
 ns bound on `rst_n`), the worst hold slack 0.158 ns at the fast corner, and the detailed router leaves no violation.
 The block has 203 cells, 2,500 um2 of them, in a 5,797 um2 die. `sh flow/run.sh quad_control` takes the four-slice
-top into `build/flow_quad` the same way (149 s in the same run): 8.491 ns of setup slack, 0.149 ns of hold slack, no
+top into `build/flow_quad` the same way (140 s in the same run): 8.491 ns of setup slack, 0.149 ns of hold slack, no
 route violation, and 287 cells, 3,381 um2 of them, in a 7,176 um2 die.
 
 Every row that is missed stands in `signoff/pending` with its figures and reasons. The datasheet,
@@ -285,11 +285,13 @@ Every row that is missed stands in `signoff/pending` with its figures and reason
 on this machine).
 
 Each installs what it needs that is missing from the machine. The continuous-integration entry is `.ci/run`. Its
-run on a clean clone of this tree with an empty HOME took 24 minutes 7 s of wall time and 158 minutes of CPU time
+run on a clean clone of this tree with an empty HOME took 27 minutes 26 s of wall time and 182 minutes of CPU time
 on 8 cores, and ended with SIGNOFF OPEN for `channel` (only the row in `signoff/pending` missed) and SIGNOFF PASS
-for `core` and `quad`. The three quad bench runs are the longest, about 15 minutes each in that run, so the other
-configurations run beside the quad at a lower priority. The same bench took up to 40 % longer at one time of the
-day than at another on this machine, so the margin to 30 minutes is small.
+for `core` and `quad`. The three quad bench runs are the longest, about 18 minutes each in that run, so the other
+configurations run beside the quad at a lower priority. The run before it, on the same tree less the mended patch of
+the planted fault `short_evaluate`, took 32 minutes 28 s and 215 minutes of CPU time on the same machine, and the
+same bench has taken up to 40 % longer at one time of the day than at another, so the margin to 30 minutes and to
+200 minutes of CPU time is small.
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the three corners and
 under mismatch and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed
