@@ -29,9 +29,11 @@ charge and sees the same junctions as ``h``. The two T-switches and their clamps
 ``switches`` beside the gate drivers, which adds six devices (63 in all) and takes the cell from 17,704 to
 22,106 um2.
 
-The first attempt mended the fault. On the extracted core, with the rest of the channel from its schematics, ``h``
-ends the rail within 0.9 mV of ``vref`` and the first frame after it reads +0.178, +0.214 and +0.030 mV at tt,
-ss_cold and ff_hot (second frame -0.158, -0.145 and -0.197 mV). The phase margins, the leakage, the noise, the
+The first attempt mended the fault at the three corners. On the extracted core, with the rest of the channel from
+its schematics and the window's two empty cycles of that time, ``h`` ended the rail within 0.9 mV of ``vref`` and
+the first frame after it read +0.178, +0.214 and +0.030 mV at tt, ss_cold and ff_hot (second frame -0.158, -0.145
+and -0.197 mV). With the three empty cycles described under Crossings, the clean-clone run of ``.ci/run`` reads
+-0.023, +0.028 and -0.152 mV (second frame -0.164, -0.151 and -0.200 mV). The phase margins, the leakage, the noise, the
 slope, the trimmed offset and the supply current moved by at most 2 % of their limits (the trimmed offset at
 ss_cold, from -0.101 to -0.111 mV) in the clean-clone run of ``.ci/run``.
 
@@ -60,14 +62,17 @@ with high passives where it had missed. The first frame after the rail still mis
 ``vref``. The OTA slews down from 1.98 V at 0.45 V/us and was still 57 mV above its level when auto-zero started
 after two empty cycles, Saux passed that onto ``h``, and four cycles left ``h`` about 6 mV off.
 
-The window's empty phase now has three cycles and its reset two, so the window still lasts 10 cycles. The reset
-only brings ``out`` from the auto-zero level to ``pd``, because the integrate loop, not the reset, sets ``pd``
-against ``vref``, and what it leaves unsettled is a constant on the ramp's start that double sampling removes. The
-first try (``signoff sim benches/crossings.toml overrange --corner ss_1v98_0c``) read +0.244 mV in the first frame
-after the rail and -0.153 mV in the second. ``make crossings`` then gave -0.160 to +0.244 mV in the first frame and
--0.177 to -0.144 mV in the second over the six crossings, and every other row as before. The trimmed offset of
-the channel bench moved by -0.006 to -0.030 mV at the crossings (-0.185 mV at tt, 1.98 V, 0 C), because auto-zero
-now starts from a better settled output after the 0.5 V frame as well.
+The window's empty phase now has three cycles and its reset two, so the window still lasts 10 cycles. The reset only
+brings ``out`` from the auto-zero level to ``pd``, because the integrate loop, not the reset, sets ``pd`` against
+``vref``, and what it leaves unsettled is a constant on the ramp's start that double sampling removes. The first try
+(``signoff sim benches/crossings.toml overrange --corner ss_1v98_0c``) read +0.244 mV in the first frame after the
+rail and -0.153 mV in the second. The deck of that crossing, rerun alone with its waveforms written (+0.244 mV
+again), shows ``out`` 1.25 V above ``vref`` as the empty phase starts, 0.25 mV above it when auto-zero starts 3 us
+later (57 mV before), and ``h`` ending auto-zero 2.9 mV below ``vref``, where it nulls the offset. ``make
+crossings`` then gave -0.160 to +0.244 mV in the first frame and -0.177 to -0.144 mV in the second over the six
+crossings, and every other row as before. The trimmed offset of the channel bench moved by -0.006 to -0.030 mV at
+the crossings (-0.185 mV at tt, 1.98 V, 0 C), which fits auto-zero now starting from a better settled output after
+the 0.5 V frame as well. That cause was not checked in the waveforms.
 
 The change of phases was read by a reviewer who had no part in it, with the specification and the changed plan
 only. Its four cases and what covers them:
