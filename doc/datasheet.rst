@@ -554,17 +554,17 @@ only up to there.
 Quad
 ----
 
-The quad's figures come from ``signoff run signoff/quad.toml`` in the same run, on the same corners and netlists.
-A figure over the four channels is the worst of the four. The bench ``quad`` runs the supply ramp, the start-up
-and the trim of the four slices with ``quad_control`` in the loop. In its first frame all four slices integrate
-2 pA, and the gain is read from 1 to 4 ms after the reset. Slice 1 then ramps at least 0.5 V on 300 pA, slice 3
-rails on 2 nA for the rest of the 250 ms frame (245.3 to 245.4 ms at the supply), and slices 0 and 2 sit in the dark. The
+The quad's figures come from ``signoff run signoff/quad.toml`` in the same run, on the same corners and netlists. A
+figure over the four channels is the worst of the four. The bench ``quad`` runs the supply ramp, the start-up and
+the trim of the four slices with ``quad_control`` in the loop. In its first frame all four slices integrate 2 pA,
+and the gain is read from 1 to 4 ms after the reset. Slice 1 then ramps at least 0.5 V on 300 pA, slice 3 rails on
+2 nA for the rest of the 250 ms frame (245.3 to 245.4 ms at the supply), and slices 0 and 2 sit in the dark. The
 second frame reads the quiet slices 0 and 2 again and slice 3 after its rail. The offset row takes all four slices
 in the first frame and slices 0 to 2 in the second, which follows slice 1's full-scale ramp. The quad's ``offset``
 bench opens a window right after slice 3 has railed (20 nA from 311 us ramps Cf at 20 mV/us, so it reaches the
-supply near 366 us, about 34 us before the window at 400 us), under 10 mismatch samples in which each slice has
-its own draws. ``vref`` is read against each slice's own
-``vss``, on which Cp, Cr and Ch hold their samples. The crosstalk, swing and ``vref`` rows are the project's own.
+supply near 366 us, about 34 us before the window at 400 us), under 10 mismatch samples in which each slice has its
+own draws. ``vref`` is read against each slice's own ``vss``, on which Cp, Cr and Ch hold their samples. The
+crosstalk, swing and ``vref`` rows are the project's own.
 
 .. list-table:: Figures of the quad
    :header-rows: 1
@@ -850,10 +850,10 @@ row counts a switch as conducting while ``vref`` is still at ground. The row ``s
 and 980 ns at tt, ss_cold and ff_hot, all within the supply ramp, and stands in ``signoff/pending``. Once the
 supply is up, S1 and S3 do not conduct together anywhere in the channel bench.
 
-A frame whose photocurrent drives the integrator to the supply gives no reading. The frame after it meets the
-offset row: after 249.4 to 249.5 ms of a 250 ms frame at the supply the next frame reads -0.023, 0.028 and
--0.152 mV at tt, ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads -0.023, 0.028 and
--0.153 mV after 245.3 to 245.4 ms at the supply while its neighbours' offsets move by under 0.001 mV (bench ``quad``).
+A frame whose photocurrent drives the integrator to the supply gives no reading. The frame after it meets the offset
+row: after 249.4 to 249.5 ms of a 250 ms frame at the supply the next frame reads -0.023, 0.028 and -0.152 mV at tt,
+ss_cold and ff_hot (bench ``overrange``), and in the quad the railing slice reads -0.023, 0.028 and -0.153 mV after
+245.3 to 245.4 ms at the supply while its neighbours' offsets move by under 0.001 mV (bench ``quad``).
 
 The output noise is an estimate from .noise with the sampled nodes held, plus the kT/C and junction terms, because
 ngspice has no periodic noise analysis. The bias, the ``vref`` buffer, the DAC, the comparator and the follower are

@@ -33,25 +33,25 @@ The first attempt mended the fault at the three corners. On the extracted core, 
 its schematics and the window's two empty cycles of that time, ``h`` ended the rail within 0.9 mV of ``vref`` and
 the first frame after it read +0.178, +0.214 and +0.030 mV at tt, ss_cold and ff_hot (second frame -0.158, -0.145
 and -0.197 mV). With the three empty cycles described under Crossings, the clean-clone run of ``.ci/run`` reads
--0.023, +0.028 and -0.152 mV (second frame -0.164, -0.151 and -0.200 mV). The phase margins, the leakage, the noise, the
-slope, the trimmed offset and the supply current moved by at most 2 % of their limits (the trimmed offset at
-ss_cold, from -0.101 to -0.111 mV) in the clean-clone run of ``.ci/run``.
+-0.023, +0.028 and -0.152 mV (second frame -0.164, -0.151 and -0.200 mV). The T-switches alone moved the phase
+margins, the leakage, the noise, the slope, the trimmed offset and the supply current by at most 2 % of their limits
+(the trimmed offset at ss_cold, from -0.101 to -0.111 mV) in the clean-clone run of ``.ci/run`` that followed them.
 
 Review of the change
 --------------------
 
-The change was read by a reviewer who had no part in it, with the specification, the plan and the new schematic.
-It found the layout not yet redrawn, the Sr copies of the ``vref`` and start-up benches and their test still on
-the old single gate, and the planted fault ``well_to_vss`` no longer applying, all of which were mended in the
-same change and are covered by ``lvs:switches``, the tests and the fault run. On the schematic it found the
-T-switches' junctions putting about 53 fA on each of ``h`` and ``vr`` at ff_hot against 8 fA before, equal on the
-two, and the clamp carrying 12.8 nA into ``vref`` with ``out`` at the supply, which moved ``ma`` by under 5 mV. It
-also found that the ss_cold figure is not set by ``h``: during the rail the photocurrent pulls ``pd`` 0.48 V below
-``vref`` through S2's junction, and the OTA's recovery in the next window leaves about +0.2 mV, as it did before
-the change. The waveforms of the tt run show the same: ``pd`` sits 0.45 V below ``vref`` through the rail
-while ``h`` stays within 0.75 mV of it, ``out`` is back within 2 mV of ``vref`` at the end of the empty phase,
-and ``h`` dips 6.9 mV during auto-zero and ends 2.4 mV low. The frame then reads +0.178 mV, 0.33 mV above the
--0.152 mV of a frame that follows a 0.5 V ramp.
+The change was read by a reviewer who had no part in it, with the specification, the plan and the new schematic. It
+found the layout not yet redrawn, the Sr copies of the ``vref`` and start-up benches and their test still on the old
+single gate, and the planted fault ``well_to_vss`` no longer applying, all of which were mended in the same change
+and are covered by ``lvs:switches``, the tests and the fault run. On the schematic it found the T-switches'
+junctions putting about 53 fA on each of ``h`` and ``vr`` at ff_hot against 8 fA before, equal on the two, and the
+clamp carrying 12.8 nA into ``vref`` with ``out`` at the supply, which moved ``ma`` by under 5 mV. It also found
+that the ss_cold figure is not set by ``h``: during the rail the photocurrent pulls ``pd`` 0.48 V below ``vref``
+through S2's junction, and the OTA's recovery in the next window leaves about +0.2 mV, as it did before the change.
+The waveforms of the tt run of that change showed the same: ``pd`` sits 0.45 V below ``vref`` through the rail while
+``h`` stays within 0.75 mV of it, ``out`` is back within 2 mV of ``vref`` at the end of the empty phase, and ``h``
+dips 6.9 mV during auto-zero and ends 2.4 mV low. With the two empty cycles of that time the frame read +0.178 mV,
+0.33 mV above the -0.152 mV of a frame that followed a 0.5 V ramp.
 
 Crossings
 ---------

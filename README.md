@@ -129,9 +129,10 @@ The overlap falls entirely in the supply ramp below about 0.6 V, where the break
 and `g1` and `g3` both follow half the supply, above the row's level of `vref` + 0.2 V while `vref` is still at
 ground. Three sizing and capacitor attempts left it in place (note "Switch overlap during the supply ramp").
 
-The bench `overrange` holds the integrator at the supply for 249.4 to 249.5 ms of a 250 ms frame on 2 nA. The clamps of
-the Saux and Sr T-switches hold their middle nodes at `vref`, so `h` ends the rail within 0.9 mV of `vref`, and
-the next frame's offset is that of a normal frame (note "Recovery from an over-range frame").
+The bench `overrange` holds the integrator at the supply for 249.4 to 249.5 ms of a 250 ms frame on 2 nA. The
+clamps of the Saux and Sr T-switches hold their middle nodes at `vref`, so `h` ends the rail within 0.9 mV of `vref`,
+and the three empty cycles bring the OTA output back from the supply before auto-zero starts, so the next frame
+meets the offset row (note "Recovery from an over-range frame").
 
 The row `leakage_gmin` reads 0 % at tt, 5.2 % at ss_cold and 0.02 % at ff_hot against 10 %. Before the leakage
 bench was solved with KLU, its operating points at gmin 1e-16 S did not converge on the extracted `switches` and
@@ -166,8 +167,9 @@ quad was added, which took a sample from 2 minutes to 10 s (note "Offset bench p
 `signoff run signoff/quad.toml` holds the quad to the specification's rows for each of its channels, the worst of
 the four, on the same corners and netlists. Its bench `quad` runs the supply ramp, the start-up and the trim of the
 four slices with `quad_control` in the loop, then a first frame in which all four integrate 2 pA for the gain, after
-which slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA for the rest of the 250 ms frame (245.3 to 245.4 ms
-at the supply) and slices 0 and 2 sit in the dark, and a second frame in which the quiet slices 0 and 2 are read again.
+which slice 1 ramps at least 0.5 V on 300 pA, slice 3 rails on 2 nA for the rest of the 250 ms frame (245.3 to
+245.4 ms at the supply) and slices 0 and 2 sit in the dark, and a second frame in which the quiet slices 0 and 2 are
+read again.
 The offset row takes all four slices in the first frame and slices 0 to 2 in the second, which follows slice 1's
 full-scale ramp, and slice 3's own row reads it in the second frame. The quad's own `offset` bench opens a window
 right after slice 3 has railed (20 nA from 311 us ramps Cf at 20 mV/us, so it reaches the supply near 366 us, about
