@@ -308,7 +308,7 @@ The corners are those of the specification:
    * - Input offset after auto-zero, 3 sigma of 30 samples (mV)
      - 3
      - 0.46
-     - 0.78 (1)
+     - 0.77 (1)
      -
      - extracted
      - ``offset``

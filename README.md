@@ -158,9 +158,10 @@ The bias term grew from 33 uV at tt when the slices' currents moved from copies 
 strong-inversion diode, whose own flicker noise gives 34 uV (note "Reference sinks of the shared bias").
 
 The same 30 auto-zero samples at ss_cold (`signoff sim signoff/channel.toml offset --corner ss_cold`, outside CI)
-gave 0.78 mV at 3 sigma, down from 1.87 mV before Saux and Sr were widened (note "Auto-zero switch resistance at low
-supply"). The offset bench takes its phases from bench sources through the logic's output resistance since the
-quad was added, which took a sample from 2 minutes to 10 s (note "Offset bench phases").
+gave 0.77 mV at 3 sigma with the three empty cycles (0.78 mV with two), down from 1.87 mV before Saux and Sr were
+widened (note "Auto-zero switch resistance at low supply"). The offset bench takes its phases from bench sources
+through the logic's output resistance since the quad was added, which took a sample from 2 minutes to 10 s (note
+"Offset bench phases").
 
 ### Quad
 
